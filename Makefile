@@ -1,0 +1,47 @@
+#-------------------------------------------------------------------------------
+# Makefile    angmod simulation, tests and sign-off
+#-------------------------------------------------------------------------------
+
+CONFIG  := signoff/angmod.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: all sim test pytest signoff pending clean
+
+all: test
+
+# Whole modulator at typical, +0.5 FS
+sim:
+	$(SIGNOFF) sim $(CONFIG) modulator --corner tt --at xin=0.5 | tee build/sim.log
+	@grep -hE '^(corrected_mean|mean_error|ones|bits|power_uw) = ' \
+	  build/signoff/angmod.sim.modulator/spec/modulator/tt*/run.log \
+	  build/signoff/angmod.sim.modulator/spec/modulator/tt*/post.log
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/, each whole
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "---- signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+# Sign-off runs even when pytest fails, and the pending list is printed either way.
+test:
+	@mkdir -p build
+	@status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf build

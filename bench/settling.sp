@@ -1,0 +1,133 @@
+*-------------------------------------------------------------------------------
+* settling.sp    Sampling and integration step settling
+*-------------------------------------------------------------------------------
+* One sequence of phase 2, phase 1 and phase 2 through the real clock
+* generator, sampler and DAC, with d held high. The first phase 2 only sets
+* the bottom plates to the references. Each step is read where its phase
+* opens and compared with the same step in a phase ten times longer.
+
+.include $ROOT/cells/angmod_integrator.spice
+
+.param period = 976.5625n
+.param stretch1 = 1
+.param stretch2 = 1
+.param xin = -0.95
+.param vinp = {0.9 + xin*0.45}
+.param vinn = {0.9 - xin*0.45}
+.param t_rise1 = {period/2}
+.param t_fall1 = {t_rise1 + stretch1*period/2}
+.param t_rise2 = {t_fall1 + stretch2*period/2}
+.csparam vdd_c = {vdd}
+.csparam period_c = {period}
+.csparam t_rise1_c = {t_rise1}
+
+vdd  vdd  0 {vdd}
+vdig vdig 0 {vdd}
+
+* Bias current with its source impedance
+ibias vdd ibias 1u
+rbias vdd ibias 100meg
+cbias vdd ibias 1p
+
+* Input, reference and common mode through their source impedances
+vinp  inp_s  0 {vinp}
+vinn  inn_s  0 {vinn}
+vrefp refp_s 0 1.35
+vrefn refn_s 0 0.45
+vcm   vcm_s  0 0.9
+rinp  inp_s  inp  10k
+rinn  inn_s  inn  10k
+rrefp refp_s refp 1k
+rrefn refn_s refn 1k
+rvcm  vcm_s  vcm  1k
+
+* Decision held high by the bench through the SR latch's drive strength
+vd  d_s  0 {vdd}
+vdb db_s 0 0
+rd  d_s  d  1k
+rdb db_s db 1k
+
+* Clock: phase 2, phase 1, phase 2
+vclk clk_s 0 pwl(0 0 {t_rise1 - 0.5n} 0 {t_rise1 + 0.5n} {vdd}
++ {t_fall1 - 0.5n} {vdd} {t_fall1 + 0.5n} 0 {t_rise2 - 0.5n} 0 {t_rise2 + 0.5n} {vdd})
+rclk clk_s clk 1k
+
+xclockgen vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db angmod_clockgen
+xint vdd 0 inp inn vcm refp refn ibias outp outn sum_p sum_n sum_p sum_n cmc cmc d db
++ p1 p1b p1d p1db p2 p2b p2d p2db angmod_integrator
+xcmp vdd 0 outp outn p1 dc dcb angmod_comparator
+xload clk dc 0 0 vdig vdig q sky130_fd_sc_hd__dfxtp_1
+
+.ic v(outp)=0.9005 v(outn)=0.8995 v(sum_p)=0.9 v(sum_n)=0.9
+
+.save v(p1) v(p2) v(outp) v(outn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn)
+
+
+.control
+set num_threads=1
+let half = $&vdd_c/2
+let tstop = 10.5*$&period_c + 50n
+let results = vector(6)
+
+* Runs: normal phases, then each phase ten times longer
+let run = 0
+while run < 2
+  if run = 1
+    alterparam stretch1 = 10
+    alterparam stretch2 = 10
+    reset
+  end
+  tran 1n $&tstop
+  meas tran t_p1 when v(p1)=$&half fall=1
+  meas tran t_p2 when v(p2)=$&half fall=2
+  if t_p1 < 1n
+    echo "ERROR p1 did not open"
+    quit 1
+  end
+  if t_p2 < t_p1
+    echo "ERROR p2 did not open after p1"
+    quit 1
+  end
+  meas tran m_botp find v(xint.botp) at=$&t_p1
+  meas tran m_topp find v(xint.topp) at=$&t_p1
+  meas tran m_botn find v(xint.botn) at=$&t_p1
+  meas tran m_topn find v(xint.topn) at=$&t_p1
+  meas tran m_outp find v(outp) at=$&t_p2
+  meas tran m_outn find v(outn) at=$&t_p2
+  let t_before = $&t_rise1_c
+  meas tran m_botp0 find v(xint.botp) at=$&t_before
+  meas tran m_topp0 find v(xint.topp) at=$&t_before
+  meas tran m_botn0 find v(xint.botn) at=$&t_before
+  meas tran m_topn0 find v(xint.topn) at=$&t_before
+  meas tran m_start find v(outp) at=$&t_p1
+  meas tran m_startn find v(outn) at=$&t_p1
+  let results[2*run]   = (m_botp - m_topp) - (m_botn - m_topn)
+  let results[2*run+1] = (m_outp - m_outn) - (m_start - m_startn)
+  if run = 1
+    let results[4] = (m_botp0 - m_topp0) - (m_botn0 - m_topn0)
+  end
+  if run = 0
+    meas tran out_max max v(outp) from=$&t_p1 to=$&t_p2
+    meas tran out_min min v(outp) from=$&t_p1 to=$&t_p2
+    meas tran outn_max max v(outn) from=$&t_p1 to=$&t_p2
+    meas tran outn_min min v(outn) from=$&t_p1 to=$&t_p2
+  end
+  let run = run + 1
+end
+
+let sampled = results[2] - results[4]
+let integrated = results[3]
+let sampling_error = 100*abs(results[0] - results[2])/abs(sampled)
+let integration_error = 100*abs(results[1] - results[3])/abs(results[3])
+echo "sampled_v = $&sampled"
+echo "step_v = $&integrated"
+echo "sampling_error_pct = $&sampling_error"
+echo "integration_error_pct = $&integration_error"
+let out_high = max(out_max, outn_max)
+let out_low = min(out_min, outn_min)
+echo "out_high_v = $&out_high"
+echo "out_low_v = $&out_low"
+rusage totaltime
+.endc
+
+.end

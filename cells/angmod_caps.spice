@@ -1,0 +1,46 @@
+*-------------------------------------------------------------------------------
+* angmod_caps.spice    Sampling and integrating capacitors
+*-------------------------------------------------------------------------------
+* Units are 50 fF cap_mim_m3_1 (4.85 um square plus the kit's 0.15 um edge growth).
+* The top plate (c0) faces the summing node, so the metal3 bottom plate and its
+* substrate parasitic sit on the driven side.
+
+.subckt angmod_caps topp topn botp botn sum_p sum_n outp outn
+
+* Cs, positive side (2 units, 100 fF)
+XCSP1 topp botp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSP2 topp botp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* Cs, negative side
+XCSN1 topn botn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCSN2 topn botn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* Ci, positive side (6 units, 300 fF, so Cs/Ci = 1/3)
+XCIP1 sum_p outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP2 sum_p outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP3 sum_p outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP4 sum_p outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP5 sum_p outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIP6 sum_p outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* Ci, negative side
+XCIN1 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN2 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN3 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN4 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN5 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCIN6 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* Estimated parasitics
+* The kit's MIM model has none. Metal3 bottom plates to substrate take about
+* 1.5 fF a unit with fringe; top-plate routing about 3 fF a node.
+CPBP botp 0 3f
+CPBN botn 0 3f
+CPOP outp 0 9f
+CPON outn 0 9f
+CPTP topp 0 3f
+CPTN topn 0 3f
+CPSP sum_p 0 3f
+CPSN sum_n 0 3f
+
+.ends angmod_caps

@@ -1,0 +1,101 @@
+*-------------------------------------------------------------------------------
+* angmod_ota.spice    Folded-cascode OTA in weak inversion
+*-------------------------------------------------------------------------------
+* Every current source is built from repeated 0.25 uA units. The kit's narrow-
+* width effect makes W-scaled ratios wrong by 30 to 70 % and differently at
+* each corner, while the output common mode follows the sink current.
+* The sinks are then an exact copy of four ibias units at cmc = V(ibias),
+* which is the level the switched-capacitor CMFB restores.
+
+.subckt angmod_ota vdd vss ibias ota_p ota_n outp outn cmc
+
+*------------------------------------------------------------- Reference
+
+* Cascoded diode at the ibias pin, 4 units
+XMNR1    nref  ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.25 uA unit, same as sinks
+XMNR2    nref  ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR3    nref  ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR4    nref  ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNRC    ibias cn    nref  vss sky130_fd_pr__nfet_01v8     W=4     L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ Vds of the units as in the sinks
+
+*------------------------------------------------------------- Input stage
+
+* Tail, 6 units (1.5 uA)
+XMNT1    tail  ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.25 uA unit
+XMNT2    tail  ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT3    tail  ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT4    tail  ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT5    tail  ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT6    tail  ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Input pair
+XMIP     foldp ota_p tail  vss sky130_fd_pr__nfet_01v8_lvt W=8     L=1    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8 um2 for flicker, weak inversion
+XMIN     foldn ota_n tail  vss sky130_fd_pr__nfet_01v8_lvt W=8     L=1    ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 8 um2 for flicker, weak inversion
+
+*------------------------------------------------------------- Folded branches
+
+* Folding sources, 7 units (1.75 uA) a side
+XMPFP1   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 0.25 uA unit, LVT for gate headroom
+XMPFP2   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFP3   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFP4   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFP5   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFP6   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFP7   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFN1   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 0.25 uA unit
+XMPFN2   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFN3   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFN4   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFN5   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFN6   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFN7   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* Cascodes
+XMPCP    outp  cp    foldp vdd sky130_fd_pr__pfet_01v8     W=4     L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ regular Vt for ro, L short for the folding pole
+XMPCN    outn  cp    foldn vdd sky130_fd_pr__pfet_01v8     W=4     L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ regular Vt for ro, L short for the folding pole
+XMNCP    outp  cn    sinkp vss sky130_fd_pr__nfet_01v8     W=4     L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA, moderate inversion
+XMNCN    outn  cn    sinkn vss sky130_fd_pr__nfet_01v8     W=4     L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA, moderate inversion
+
+* Sinks, 4 units (1.0 uA) a side
+XMNSP1   sinkp cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.25 uA unit
+XMNSP2   sinkp cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSP3   sinkp cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSP4   sinkp cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSN1   sinkn cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.25 uA unit
+XMNSN2   sinkn cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSN3   sinkn cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSN4   sinkn cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+*------------------------------------------------------------- Bias branches
+
+* Folding-source gate (bp), cascoded so that the unit copies at the sources' Vds
+XMPB1    b1x   bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 0.25 uA unit
+XMPB1C   bp    cp    b1x   vdd sky130_fd_pr__pfet_01v8     W=1.0   L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cascode replica at a quarter
+XMNB1C   bp    cn    b1y   vss sky130_fd_pr__nfet_01v8     W=1.0   L=1    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cascode replica at a quarter
+XMNB1    b1y   ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.25 uA unit
+
+* PMOS cascode gate (cp), a cascode replica over a triode stack
+* The triode pair sets about 0.3 V across the folding sources at every corner.
+XMPB2T1  b2w   cp    vdd   vdd sky130_fd_pr__pfet_01v8     W=0.42  L=6.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ triode, 0.3 V drop
+XMPB2T2  b2x   cp    b2w   vdd sky130_fd_pr__pfet_01v8     W=0.42  L=6.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ triode, 0.3 V drop
+XMPB2    cp    cp    b2x   vdd sky130_fd_pr__pfet_01v8     W=1.0   L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cascode replica at a quarter
+XMNB2    cp    ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.25 uA unit
+
+* NMOS cascode gate (cn), fed from cp only so that the bias cannot rest at zero
+XMPB3T1  b3w   cp    vdd   vdd sky130_fd_pr__pfet_01v8     W=0.42  L=6.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the cp stack
+XMPB3T2  b3x   cp    b3w   vdd sky130_fd_pr__pfet_01v8     W=0.42  L=6.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the cp stack
+XMPB3    cn    cp    b3x   vdd sky130_fd_pr__pfet_01v8     W=1.0   L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of the cp stack
+XMNB3    cn    cn    b3y   vss sky130_fd_pr__nfet_01v8     W=1.0   L=1    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cascode replica at a quarter
+XMNB3B1  b3y   cn    b3z   vss sky130_fd_pr__nfet_01v8     W=0.42  L=7.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ triode, 0.25 V across the sinks
+XMNB3B2  b3z   cn    b3v   vss sky130_fd_pr__nfet_01v8     W=0.42  L=7.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ triode, 0.25 V across the sinks
+XMNB3B3  b3v   cn    vss   vss sky130_fd_pr__nfet_01v8     W=0.42  L=7.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ triode, 0.25 V across the sinks
+
+*------------------------------------------------------------- Estimated wire loads
+
+CWFP foldp 0 2f
+CWFN foldn 0 2f
+CWT  tail  0 1f
+CWC  cmc   0 2f
+CWI  ibias 0 2f
+
+.ends angmod_ota

@@ -1,0 +1,142 @@
+=====================================
+angmod design review of the plan
+=====================================
+
+1. Scope
+========
+
+The plan of the modulator was reviewed before design work against the
+specification, by reading and hand calculation only. The reviewers worked
+concrete cases through it (headroom, range, stability and start-up at the worst
+corner with real loads, the measurement sequences, and CPU time), and each fault
+below was fixed in the plan before any block was designed. A second reading of
+the plan later added cases S1 to S3. Severity is high where a binding row would
+fail or could not be measured, or the circuit would not work.
+
+2. Findings
+===========
+
+The table below lists each finding with its failing case, its fix, and the test
+or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The corrected mean paired N counted bits with states at the first and
+       last counted decisions, only N - 1 steps apart. An ideal loop at 0 FS
+       then reads 0.0039 FS off, beyond the 0.003 FS row.
+     - high
+     - N bits use N + 1 states: the state at the decision of the first counted
+       bit and at the decision after the last. Captured bits are shifted back
+       one cycle to their decisions, and each run lasts 32 + N + 1 cycles.
+     - ``tests/test_mean.py`` (ideal loop exact to 1e-6 FS, a state one step
+       short is caught), modulator bench
+   * - R2
+     - With the switches frozen in phase 2 the SC CMFB node has no DC path, so
+       the loop bench would read gain and margins around a saturated OTA.
+     - high
+     - The loop bench alone gives each loop a DC path (1 TOhm from each output
+       to its summing node with a series level source, 1 TOhm into cmfb from a
+       node that reproduces the SC balance), and fails unless the output common
+       mode is within 5 mV of vcm.
+     - integrator_loop bench
+   * - R3
+     - Sampling error read on the bottom plate where p1d opens passes at
+       ss_cold while the charge, frozen where p1 opens, fails.
+     - high
+     - The error is read across Cs where p1 opens, against a phase ten times
+       longer, for the largest step.
+     - settling bench at ss_cold
+   * - R4
+     - A 0.6 um² comparator pair gives 8.8 mV offset sigma with the kit's
+       mismatch coefficient, so a 30-sample sigma exceeds 10 mV too often.
+     - high
+     - Input pair of at least 2.5 um² a device and latch NMOS of at least
+       1 um²; the extra gate load is counted in the integrator load.
+     - comparator bench, 30 samples at three corners
+   * - R5
+     - No bench set the SR latch's state before the first decision, so the
+       resolve time could read 0 ns or not be measurable, and a symmetric
+       modulator at 0 FS could rest on a tie.
+     - high
+     - Each timing run makes a first decision at 20 mV of the opposite sign and
+       times the second, and fails if d is not at a rail before it. Modulator
+       runs start with d set and 1 mV on the integrator, and fail if d or db is
+       between 10% and 90% of vdd at any flip-flop edge.
+     - comparator and modulator benches, ``tests/test_mean.py``
+   * - R6
+     - In phase 1 the feedback factor is 0.91 and the load 130 fF, so a 60 degree
+       margin in phase 2 becomes about 40 degrees in phase 1.
+     - medium
+     - 60 degrees is the design target in both phases; the row reads phase 2
+       and the bench also prints the phase-1 margins.
+     - integrator_loop bench (hold_phase_margin_deg, hold_cm_phase_margin_deg)
+   * - R7
+     - The settling budget left out the kick at the start of phase 2 and slewed
+       with the whole tail current.
+     - medium
+     - Budget rebuilt from the kicked error and per-side slewing; cascodes held
+       out of deep triode over ±0.75 V differential at 1.62 V.
+     - settling bench, which prints the output extremes of the step
+   * - R8
+     - A rail-to-rail integration step needs 3.6 V on the bottom plates, which
+       the sampler and DAC cannot make.
+     - medium
+     - The step is the largest that the modulator makes: -0.95 FS with the
+       state just above 0 and d high, through the real sampler and DAC.
+     - settling bench
+   * - R9
+     - An 8 uW OTA budget cannot hold at a 1.5 uA tail with folding sources
+       above the tail current.
+     - medium
+     - OTA and bias budgeted at 10 uW, modulator target 14.5 uW against the
+       40 uW row.
+     - power row at typical
+   * - R10
+     - The CI time estimate was 1.7 to 2.6 times low.
+     - medium
+     - 128 counted cycles in the mean rows and 64 in the offset and agreement
+       benches; planted circuit faults go on short benches.
+     - each bench prints its run time; the CI wall time is in the README
+   * - S1
+     - A DC input of +0.0002 FS gives alternating bits with a pair of ones every
+       5,000 clocks. Where that event falls in the middle of a sinc2 window the
+       word is off by 1/256 FS, two 10-bit LSBs, and no row sees it.
+     - high
+     - Not built yet. The model's bench must sweep DC inputs near 0 FS and hold
+       every decimated word to 10 bits; a zero-mean dither that sinc2 nulls is
+       the candidate fix.
+     - listed in ``signoff/pending`` until the model and decimator exist
+   * - S2
+     - The first word after reset covers half a sinc2 window but is flagged
+       valid, so +0.5 FS reads as -0.25 FS once after power-up; a bench that
+       compares with a sum truncated the same way does not see it.
+     - high
+     - Not built yet. The decimator must hold valid low for the first strobe
+       after reset, and its bench must check that a constant input gives its
+       final value on the first valid word.
+     - listed in ``signoff/pending`` until the decimator exists
+   * - S3
+     - The OTA gain, phase margin and settling rows are required after
+       extraction, but the models configuration judges them on the schematic.
+     - high
+     - CI runs every configuration in ``signoff/``. A configuration of kind
+       analog for the drawn integrator runs the loop and settling benches on
+       its extracted netlist; until it exists these rows are listed as
+       schematic-only.
+     - ``make signoff`` loops over the configurations; listed in
+       ``signoff/pending``
+
+The reviewers found these sound: loop polarity and switch order, decision
+timing against p2d, common modes and summing-node charge conservation,
+transmission-gate conduction at ss_cold, the folded-cascode range at 1.62 V,
+leakage at ff_hot, summing-node start-up, overload recovery of a first-order
+loop, the kT/C estimate, the quantisation-limited SNDR, the decimator word
+width and the flip-flop's hold margin.

@@ -1,0 +1,1 @@
+"""angmod measurement code: corrected bitstream mean and its post step."""
