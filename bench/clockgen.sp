@@ -60,7 +60,7 @@ Ccm2b  p2b 0 8f
 
 *------------------------------------------------------------- Analysis
 
-.save v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(vdd)
+.save v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) i(vdd)
 
 .control
 set num_threads=1
@@ -118,8 +118,8 @@ if in_order = 0
   quit 1
 end
 
-* Non-overlap, both transitions (min and max written out, as the
-* functions of that name reduce a single vector)
+* Non-overlap, both transitions. The least and greatest of two times are
+* written out, because min() and max() here reduce a single vector.
 let first_2  = (t_p2_rise + t_p2d_rise - abs(t_p2_rise - t_p2d_rise))/2
 let last_1   = (t_p1_fall + t_p1d_fall + abs(t_p1_fall - t_p1d_fall))/2
 let first_1  = (t_p1_rise + t_p1d_rise - abs(t_p1_rise - t_p1d_rise))/2
@@ -158,7 +158,7 @@ echo "nonoverlap_ns = $&nonoverlap"
 echo "delay_ns = $&delay"
 echo "skew_ns = $&skew"
 echo "power_uw = $&power"
-rusage totaltime
+rusage time
 .endc
 
 .end

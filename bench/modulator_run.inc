@@ -4,6 +4,7 @@
 * The including deck sets count (counted bits) and xin where the sign-off
 * tool does not.
 
+.include $ROOT/cells/angmod_integrator.spice
 .include $ROOT/cells/angmod_modulator.spice
 
 .param period   = 976.5625n
@@ -74,7 +75,7 @@ let bitb_at_edge = vector($&edges_c)
 let xin   = vector($&edges_c)*0 + $&xin_c
 let vdd   = vector($&edges_c)*0 + $&vdd_c
 let k = 0
-while k < $&edges_c
+while k lt $&edges_c
   let t_edge  = $&period_c/2 + k*$&period_c
   let t_phase = t_edge + $&period_c/4
   meas tran m_bit    find v(bit)        at=$&t_edge
@@ -112,7 +113,7 @@ let vdd          = tran1.vdd
 set wr_singlescale
 set wr_vecnames
 wrdata record.txt edge_time captured state bit_at_edge bitb_at_edge xin vdd
-rusage totaltime
+rusage time
 .endc
 
 

@@ -58,9 +58,11 @@ xint vdd 0 inp inn vcm refp refn ibias outp outn sum_p sum_n sum_p sum_n cmc cmc
 xcmp vdd 0 outp outn p1 dc dcb angmod_comparator
 xload clk dc 0 0 vdig vdig q sky130_fd_sc_hd__dfxtp_1
 
-.ic v(outp)=0.9005 v(outn)=0.8995 v(sum_p)=0.9 v(sum_n)=0.9
+.param cm_start = 0.7
+.ic v(outp)=0.9005 v(outn)=0.8995 v(sum_p)=0.9 v(sum_n)=0.9 v(cmc)={cm_start}
+.nodeset v(ibias)=0.7
 
-.save v(p1) v(p2) v(outp) v(outn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn)
+.save v(ibias) v(p1) v(p2) v(outp) v(outn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn)
 
 
 .control
@@ -68,10 +70,20 @@ set num_threads=1
 let half = $&vdd_c/2
 let tstop = 10.5*$&period_c + 50n
 let results = vector(6)
+let extremes = vector(4)
+let run = 0
+
+* Start the CMFB at its balance
+* Its sense capacitors have no DC path, so the operating point leaves their
+* charge undefined. The balance puts cmc at the ibias diode's voltage.
+op
+let bias = v(ibias)
+set cm_level = "$&bias"
+alterparam cm_start = $cm_level
+reset
 
 * Runs: normal phases, then each phase ten times longer
-let run = 0
-while run < 2
+while run lt 2
   if run = 1
     alterparam stretch1 = 10
     alterparam stretch2 = 10
@@ -80,11 +92,11 @@ while run < 2
   tran 1n $&tstop
   meas tran t_p1 when v(p1)=$&half fall=1
   meas tran t_p2 when v(p2)=$&half fall=2
-  if t_p1 < 1n
+  if t_p1 lt 1e-9
     echo "ERROR p1 did not open"
     quit 1
   end
-  if t_p2 < t_p1
+  if t_p2 lt t_p1
     echo "ERROR p2 did not open after p1"
     quit 1
   end
@@ -111,6 +123,10 @@ while run < 2
     meas tran out_min min v(outp) from=$&t_p1 to=$&t_p2
     meas tran outn_max max v(outn) from=$&t_p1 to=$&t_p2
     meas tran outn_min min v(outn) from=$&t_p1 to=$&t_p2
+    let extremes[0] = out_max
+    let extremes[1] = outn_max
+    let extremes[2] = out_min
+    let extremes[3] = outn_min
   end
   let run = run + 1
 end
@@ -121,13 +137,14 @@ let sampling_error = 100*abs(results[0] - results[2])/abs(sampled)
 let integration_error = 100*abs(results[1] - results[3])/abs(results[3])
 echo "sampled_v = $&sampled"
 echo "step_v = $&integrated"
+echo "cm_start_v = $cm_level"
 echo "sampling_error_pct = $&sampling_error"
 echo "integration_error_pct = $&integration_error"
-let out_high = max(out_max, outn_max)
-let out_low = min(out_min, outn_min)
+let out_high = (extremes[0] + extremes[1] + abs(extremes[0] - extremes[1]))/2
+let out_low = (extremes[2] + extremes[3] - abs(extremes[2] - extremes[3]))/2
 echo "out_high_v = $&out_high"
 echo "out_low_v = $&out_low"
-rusage totaltime
+rusage time
 .endc
 
 .end

@@ -6,6 +6,7 @@
 * switched-capacitor nodes have settled, so the switching kicks inside a phase
 * are not counted.
 
+.include $ROOT/cells/angmod_integrator.spice
 .include $ROOT/cells/angmod_modulator.spice
 
 .param period = 976.5625n
@@ -56,7 +57,7 @@ rusage time
 * Supply at 90%
 let v90 = 0.9*$&vdd_c
 meas tran t_supply when v(vdd)=$&v90 rise=1
-if t_supply < 1e-9
+if t_supply lt 1e-9
   echo "ERROR supply never reached 90%"
   quit 1
 end
@@ -65,7 +66,7 @@ end
 let last_bad = 0
 let samples = 0
 let k = 1
-while k < 2*$&cycles_c
+while k lt 2*$&cycles_c
   let t_end = k*$&period_c/2 - 2n
   meas tran m_outp find v(xdut.outp)  at=$&t_end
   meas tran m_outn find v(xdut.outn)  at=$&t_end
@@ -74,10 +75,10 @@ while k < 2*$&cycles_c
   meas tran m_vcm  find v(vcm)        at=$&t_end
   let out_error = abs((m_outp + m_outn)/2 - m_vcm)
   let sum_error = abs((m_sump + m_sumn)/2 - m_vcm)
-  if out_error >= 0.02
+  if out_error ge 0.02
     let last_bad = t_end
   end
-  if sum_error >= 0.02
+  if sum_error ge 0.02
     let last_bad = t_end
   end
   let samples = samples + 1
@@ -86,16 +87,16 @@ end
 
 * The common modes must hold over the last 10 us of the run
 let t_hold = $&period_c*$&cycles_c - 10u
-if last_bad > t_hold
+if last_bad gt t_hold
   echo "ERROR common modes still outside 20 mV at $&last_bad s"
   quit 1
 end
 let settle = (last_bad - t_supply)*1e6
-if settle < 0
+if settle lt 0
   let settle = 0
 end
 echo "settle_us = $&settle"
-rusage totaltime
+rusage time
 .endc
 
 .end

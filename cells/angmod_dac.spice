@@ -2,8 +2,8 @@
 * angmod_dac.spice    One-bit reference DAC on the bottom plates
 *-------------------------------------------------------------------------------
 * Each gate passes either reference, so its NMOS is sized for refn (0.45 V)
-* and its PMOS for refp (1.35 V). Both sides settle in about 1 ns through
-* the 1 kOhm sources.
+* and its PMOS for refp (1.35 V). Each bottom plate settles with a time
+* constant of about 1 ns through the 1 kOhm sources.
 
 .subckt angmod_dac vdd vss refp refn botp botn d db p2d p2db
 
