@@ -65,6 +65,8 @@ end
 * Last end of phase at which either common mode is off by 20 mV or more
 let last_bad = 0
 let samples = 0
+let worst = vector(2)*0
+let t_hold = $&period_c*$&cycles_c - 10u
 let k = 1
 while k lt 2*$&cycles_c
   let t_end = k*$&period_c/2 - 2n
@@ -81,12 +83,23 @@ while k lt 2*$&cycles_c
   if sum_error ge 0.02
     let last_bad = t_end
   end
+  if t_end gt t_hold
+    if out_error gt worst[0]
+      let worst[0] = out_error
+    end
+    if sum_error gt worst[1]
+      let worst[1] = sum_error
+    end
+  end
   let samples = samples + 1
   let k = k + 1
 end
 
 * The common modes must hold over the last 10 us of the run
-let t_hold = $&period_c*$&cycles_c - 10u
+let out_cm_error = worst[0]*1e3
+let sum_cm_error = worst[1]*1e3
+echo "out_cm_error_mv = $&out_cm_error"
+echo "sum_cm_error_mv = $&sum_cm_error"
 if last_bad gt t_hold
   echo "ERROR common modes still outside 20 mV at $&last_bad s"
   quit 1

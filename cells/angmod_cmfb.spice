@@ -10,35 +10,45 @@
 
 *------------------------------------------------------------- Sense capacitors
 
-XCSP cmfb outp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4       $ 25 fF, small beside CL
-XCSN cmfb outn sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+XCSP cmfb outp sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18     $ 37.5 fF, divides switch charge on cmfb
+XCSN cmfb outn sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
 
 *------------------------------------------------------------- Refresh capacitors
 
-XCRP rcp rop sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35     $ 12.5 fF, a third of the error a cycle
+XCRP rcp rop sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35     $ 12.5 fF, a quarter of the error a cycle
 XCRN rcn ron sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 
 *------------------------------------------------------------- Charge in phase 2
 
-XMN1 vcm   p2  rop  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Every switch NMOS is at the shortest length. Its channel charge lands on
+* cmfb when phase 1 ends and moves the output common mode by q/Csense; at
+* L = 0.5 that was 20 mV. The higher threshold of a short LVT device still
+* refreshes 12.5 fF in under 10 ns at ss_cold.
+
+XMN1 vcm   p2  rop  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP1 vcm   p2b rop  vdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN2 ibias p2  rcp  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN2 ibias p2  rcp  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP2 ibias p2b rcp  vdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN3 vcm   p2  ron  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN3 vcm   p2  ron  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP3 vcm   p2b ron  vdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN4 ibias p2  rcn  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN4 ibias p2  rcn  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP4 ibias p2b rcn  vdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 *------------------------------------------------------------- Share in phase 1
 
-XMN5 outp  p1  rop  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN5 outp  p1  rop  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP5 outp  p1b rop  vdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN6 cmfb  p1  rcp  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN6 cmfb  p1  rcp  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP6 cmfb  p1b rcp  vdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN7 outn  p1  ron  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN7 outn  p1  ron  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP7 outn  p1b ron  vdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN8 cmfb  p1  rcn  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN8 cmfb  p1  rcn  vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP8 cmfb  p1b rcn  vdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Dummy on cmfb (p1b)
+* Two switches each leave half their channel charge on cmfb when phase 1
+* ends. One dummy of the same size takes back both halves.
+XMD9 cmfb  p1b cmfb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as XMN6, absorbs XMN6 and XMN8
 
 *------------------------------------------------------------- Estimated wire loads
 

@@ -27,6 +27,13 @@ XMSPP  sum_p p2b topp vdd sky130_fd_pr__pfet_01v8     W=1 L=0.15 ad=0.29 as=0.29
 XMSNN  sum_n p2  topn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as positive side
 XMSPN  sum_n p2b topn vdd sky130_fd_pr__pfet_01v8     W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as positive side
 
+* Summing-node dummies (p2b)
+* The summing nodes float in phase 1, so the half of the NMOS channel charge
+* that lands on them when p2 opens would move their common mode by about
+* 40 mV at ff_hot. A half-area dummy on p2b takes that charge back.
+XMDMP  sum_p p2b  sum_p vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the area of XMSNP
+XMDMN  sum_n p2b  sum_n vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the area of XMSNN
+
 * Estimated wire loads
 CWBP botp 0 2f
 CWBN botn 0 2f

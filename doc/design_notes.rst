@@ -1,0 +1,150 @@
+==========================
+angmod design notes
+==========================
+
+1. Purpose
+==========
+
+This log keeps each design failure met while the blocks were brought up, with
+its cause and its fix. Figures name the bench and corner that gave them; runs
+of ``signoff sim`` leave their decks and logs under ``build/signoff/``.
+
+2. Comparator
+=============
+
+2.1 Hysteresis from the SR latch
+--------------------------------
+
+A NAND SR latch placed directly on the StrongARM outputs made the timed
+decision at the sample's offset plus 1 mV resolve the wrong way. The NAND's
+input capacitance depends on the stored bit, so the side that won the last
+decision was loaded more, which showed as more than 1 mV of hysteresis. Each
+latch output now drives one identical inverter, and the inverters set a NOR
+latch. The hysteresis found by bisection after decisions of each sign is then
+within ±10 uV at tt and ff_hot and about 0.05 mV at ss_cold.
+
+2.2 Energy at ff_hot
+--------------------
+
+The first cut drew 542 fJ a decision at ff_hot. A pfet_01v8 at L = 0.15 um
+leaks about 57 nA per um of width at ff and 85 C, and the buffers and latch
+leaked about 130 nA in all. Every PMOS is now at least 0.25 um long (about
+4.5 pA a device), which gave 311 fJ. Inverters skewed to a low threshold, a
+weaker latch PMOS and a tail switch of W = 2 um then brought it to 273 fJ
+nominal and 281 fJ worst over 30 samples (comparator bench, ff_hot).
+
+2.3 Shorter input pair rejected
+-------------------------------
+
+An input pair of 2.5/1 um, tried to cut drain capacitance, showed 1.77 mV of
+hysteresis at ff_hot and failed the timing run. It was not traced further, and
+the pair stays at 5/0.5 um.
+
+3. OTA and CMFB
+===============
+
+3.1 Current ratios set by width
+-------------------------------
+
+Current sources scaled by W were off by 30 to 70 % against the ibias diode,
+differently at each corner, because of the kit's narrow-width effect. The
+output common mode follows the sink current, and moved by -19 mV at ss_cold
+and +23 mV at ff_hot. Every source is now built from repeated identical
+0.25 uA units, and the sinks are exactly four units, so cmc balances at the
+voltage of the ibias diode. The folding sources carry seven units (1.75 uA),
+which still leaves 0.25 uA in the starved branch while slewing. The offset of
+the loop bench's output common mode is now under 2 mV at every corner.
+
+3.2 Gain with low-threshold cascodes
+------------------------------------
+
+With pfet_01v8_lvt cascodes the gain was 56 dB, because that device's
+intrinsic gain is only about 20 at these currents. Regular-threshold PMOS
+cascodes and longer triode stacks in the cascode bias give 70.5 dB at tt and
+66.6 dB at ss_cold (integrator_loop bench).
+
+3.3 Device outside the model's range
+------------------------------------
+
+An nfet_01v8 of W = 0.42 um and L = 20 um stopped ngspice at ss with
+"Pclm not positive". The long triode devices are now series stacks of
+L = 8 um or less.
+
+3.4 Common mode of the switched nodes
+-------------------------------------
+
+The first start-up runs never settled by the start-up row's definition (both
+common modes within 20 mV of vcm, read at the end of every phase). At tt the
+output common mode sat 19 mV high at the end of phase 2 and the summing nodes
+26 mV low at the end of phase 1; at ff_hot the errors were +40 mV and -39 mV.
+The cause is channel charge. When phase 1 ends, the CMFB switches leave about
+half their channel charge on cmfb, which moves the output common mode by
+q/Csense, and the summing nodes, which float in phase 1 and follow the output
+common mode through Ci, also take charge from their own switch when p2 opens.
+Three changes were tried in turn, each run with the start-up bench:
+
+1. CMFB switch NMOS at L = 0.15 um in place of 0.5 um: +6 mV and -14 mV at tt,
+   +40 mV and -39 mV at ff_hot, against 0.9 V.
+2. Half-area dummies on the summing nodes, driven by p2b, added to the first
+   change: about +38 mV and -16 mV at ff_hot against 0.9 V.
+3. Both of the above and one dummy on cmfb of the switch's own size, driven by
+   p1b, which takes back the halves of both cmfb switches. The row was then met
+   at ff_hot by 0.4 mV only, and a hand run of the same deck outside the
+   sign-off tool missed it by 0.6 mV.
+4. All of the above and sense capacitors of 37.5 fF in place of 25 fF, which
+   divide what charge is left on cmfb. Over the last 10 us of the ff_hot
+   start-up run the errors against the vcm pin are then at most 10.4 mV on the
+   output common mode and 7.0 mV on the summing nodes (startup bench,
+   out_cm_error_mv and sum_cm_error_mv), and the start-up row is met at
+   20.3 us.
+
+The design keeps all four. The larger sense capacitors add about 12 fF to each
+output; the phase margins stay above 77 degrees at tt and ss_cold
+(integrator_loop bench).
+
+4. Clock generator and sampler
+==============================
+
+4.1 Leakage power at ff_hot
+---------------------------
+
+The generator drew 2.7 uW at ff_hot, of which about 0.5 uA was leakage of
+minimum-length inverters (37 nA each at ff and 85 C). All of its logic is now
+at L = 0.25 um, which gave 1.55 uW at ff_hot and 1.17 uW at tt (clockgen
+bench).
+
+4.2 Threshold of short LVT switches
+-----------------------------------
+
+The nfet_01v8_lvt threshold rises at short channel lengths. A W = 1 um switch
+at 0.9 V and ss_cold measured 540 kOhm at L = 0.15 um and 89 kOhm at
+L = 0.5 um, so every LVT switch of the sampler is 0.5 um long.
+
+5. Testbenches
+==============
+
+5.1 Leakage through the loop bench's DC paths
+---------------------------------------------
+
+With 1 TOhm resistors as the bench's DC paths, about 1 pA of leakage from the
+frozen switches into the summing nodes and cmfb set 0.7 V of error, and the
+output common mode fell to 0.05 V. The DC paths are now 1 TH inductors, a
+short at DC and above 6 TOhm from 1 Hz up, so they load no loop in the sweep.
+
+5.2 False operating point of the bias
+-------------------------------------
+
+At ss_cold the loop bench found an operating point with the ibias pin at
+-0.46 V and every branch at picoamperes. The bench's check of the output
+common mode caught it. A nodeset of 0.7 V on ibias now leads the solver to the
+working point. The start-up bench, which ramps every source from 0 V with no
+operating point, shows that the circuit itself starts.
+
+5.3 Undefined CMFB charge at the start of a step
+------------------------------------------------
+
+The SC CMFB's sense capacitors have no DC path, so the operating point leaves
+their charge undefined. In the settling bench the output common mode then sat
+250 mV low at the measured step. The bench now reads the ibias diode's voltage
+from an operating point first and starts cmc there, which is the CMFB's
+balance, and the output common mode starts within 13 mV of vcm at ss_cold.
