@@ -13,6 +13,7 @@ all: test
 
 # Whole modulator at typical, +0.5 FS
 sim:
+	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt --at xin=0.5 | tee build/sim.log
 	@grep -hE '^(corrected_mean|mean_error|ones|bits|power_uw) = ' \
 	  build/signoff/angmod.sim.modulator/spec/modulator/tt*/run.log \

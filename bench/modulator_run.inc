@@ -69,6 +69,7 @@ rusage time
 * Per-edge samples
 let edge_time    = vector($&edges_c)
 let captured     = vector($&edges_c)
+let decision     = vector($&edges_c)
 let state        = vector($&edges_c)
 let bit_at_edge  = vector($&edges_c)
 let bitb_at_edge = vector($&edges_c)
@@ -81,12 +82,14 @@ while k lt $&edges_c
   meas tran m_bit    find v(bit)        at=$&t_edge
   meas tran m_bitb   find v(xdut.db)    at=$&t_edge
   meas tran m_q      find v(q)          at=$&t_phase
+  meas tran m_d      find v(bit)        at=$&t_phase
   meas tran m_outp   find v(xdut.outp)  at=$&t_phase
   meas tran m_outn   find v(xdut.outn)  at=$&t_phase
   let edge_time[k]    = t_edge
   let bit_at_edge[k]  = m_bit
   let bitb_at_edge[k] = m_bitb
   let captured[k]     = m_q
+  let decision[k]     = m_d
   let state[k]        = m_outp - m_outn
   let k = k + 1
 end
@@ -105,6 +108,7 @@ echo "power_uw = $&power_uw_v"
 setplot new
 let edge_time    = tran1.edge_time
 let captured     = tran1.captured
+let decision     = tran1.decision
 let state        = tran1.state
 let bit_at_edge  = tran1.bit_at_edge
 let bitb_at_edge = tran1.bitb_at_edge
@@ -112,7 +116,7 @@ let xin          = tran1.xin
 let vdd          = tran1.vdd
 set wr_singlescale
 set wr_vecnames
-wrdata record.txt edge_time captured state bit_at_edge bitb_at_edge xin vdd
+wrdata record.txt edge_time decision captured state bit_at_edge bitb_at_edge xin vdd
 rusage time
 .endc
 

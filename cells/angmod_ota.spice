@@ -4,8 +4,8 @@
 * Every current source is built from repeated 0.25 uA units. The kit's narrow-
 * width effect makes W-scaled ratios wrong by 30 to 70 % and differently at
 * each corner, while the output common mode follows the sink current.
-* The sinks are then an exact copy of four ibias units at cmc = V(ibias),
-* which is the level the switched-capacitor CMFB restores.
+* The sinks are units of the ibias diode's own kind and current, so they
+* balance at cmc = V(ibias), the level the switched-capacitor CMFB restores.
 
 .subckt angmod_ota vdd vss ibias ota_p ota_n outp outn cmc
 
@@ -34,7 +34,9 @@ XMIN     foldn ota_n tail  vss sky130_fd_pr__nfet_01v8_lvt W=8     L=1    ad=2.3
 
 *------------------------------------------------------------- Folded branches
 
-* Folding sources, 7 units (1.75 uA) a side
+* Folding sources, 8 units (2.0 uA) a side
+* The starved side keeps 0.5 uA while the whole tail slews into it, which
+* holds over the sources' mismatch.
 XMPFP1   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 0.25 uA unit, LVT for gate headroom
 XMPFP2   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFP3   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -42,6 +44,7 @@ XMPFP4   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.4
 XMPFP5   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFP6   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFP7   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFP8   foldp bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFN1   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 0.25 uA unit
 XMPFN2   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFN3   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -49,6 +52,7 @@ XMPFN4   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.4
 XMPFN5   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFN6   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPFN7   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPFN8   foldn bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Cascodes
 XMPCP    outp  cp    foldp vdd sky130_fd_pr__pfet_01v8     W=4     L=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ regular Vt for ro, L short for the folding pole
@@ -56,23 +60,30 @@ XMPCN    outn  cp    foldn vdd sky130_fd_pr__pfet_01v8     W=4     L=0.5  ad=1.1
 XMNCP    outp  cn    sinkp vss sky130_fd_pr__nfet_01v8     W=4     L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA, moderate inversion
 XMNCN    outn  cn    sinkn vss sky130_fd_pr__nfet_01v8     W=4     L=1    ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA, moderate inversion
 
-* Sinks, 4 units (1.0 uA) a side
+* Sinks, 5 units (1.25 uA) a side
 XMNSP1   sinkp cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.25 uA unit
 XMNSP2   sinkp cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSP3   sinkp cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSP4   sinkp cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSP5   sinkp cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSN1   sinkn cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.25 uA unit
 XMNSN2   sinkn cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSN3   sinkn cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSN4   sinkn cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSN5   sinkn cmc   vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *------------------------------------------------------------- Bias branches
 
-* Folding-source gate (bp), cascoded so that the unit copies at the sources' Vds
-XMPB1    b1x   bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 0.25 uA unit
-XMPB1C   bp    cp    b1x   vdd sky130_fd_pr__pfet_01v8     W=1.0   L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cascode replica at a quarter
-XMNB1C   bp    cn    b1y   vss sky130_fd_pr__nfet_01v8     W=1.0   L=1    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cascode replica at a quarter
-XMNB1    b1y   ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.25 uA unit
+* Folding-source gate (bp), cascoded so that the units copy at the sources' Vds
+* A single unit here set every folding source, and its mismatch alone moved
+* them by about 13 %, enough to starve a branch while slewing. Four units led
+* the solver to a false operating point at ss_cold, so two are used.
+XMPB1A   b1x   bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 2 units, 0.7 of one unit's mismatch
+XMPB1B   b1x   bp    vdd   vdd sky130_fd_pr__pfet_01v8_lvt W=1.5   L=2    ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPB1K   bp    cp    b1x   vdd sky130_fd_pr__pfet_01v8     W=2     L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output cascode at its current density
+XMNB1K   bp    cn    b1y   vss sky130_fd_pr__nfet_01v8     W=2     L=1    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ output cascode at its current density
+XMNB1A   b1y   ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2 units, 0.5 uA
+XMNB1B   b1y   ibias vss   vss sky130_fd_pr__nfet_01v8     W=1     L=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS cascode gate (cp), a cascode replica over a triode stack
 * The triode pair sets about 0.3 V across the folding sources at every corner.

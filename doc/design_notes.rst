@@ -102,6 +102,38 @@ The design keeps all four. The larger sense capacitors add about 12 fF to each
 output; the phase margins stay above 77 degrees at tt and ss_cold
 (integrator_loop bench).
 
+3.5 Offset under mismatch from a starved folding branch
+-------------------------------------------------------
+
+The first offset run (modulator_offset bench, tt, 10 samples) read an offset
+sigma of 22.2 mV, with samples up to +63.8 mV, while the OTA alone showed
+offsets of -2.6 to +10.5 mV in hand runs of the loop bench with mismatch on
+(seeds 1 to 8). In the worst samples the integrator step after a decision of
++1 was 0.277 V against 0.302 V after a decision of -1, while the bottom plates
+reached both references exactly. The folding sources were seven units
+(1.75 uA) set by a single bias unit, whose mismatch alone moved all of them by
+about 13 %, and the tail is 1.5 uA. In those samples the side into which the
+whole tail slews starved and did not finish the step. The bias branch of the
+folding sources is now two units, and the sources are eight units (2.0 uA)
+over sinks of five units, which leaves 0.5 uA in a slewing branch. Four bias
+units were tried first and led the loop bench at ss_cold to the false
+operating point of section 5.2 (ibias at -0.45 V) even with the nodeset, so
+two are used. The OTA gain is then 69.1 dB at tt and 65.3 dB at ss_cold
+(integrator_loop bench).
+
+3.6 Flip-flop capture under mismatch
+------------------------------------
+
+After that change one sample (seed 10) still read 31 mV. Its integrator steps
+were all within 1 % of nominal, but three of its 64 captured bits differed
+from the decisions that drove the DAC. In that sample the load flip-flop, a
+kit sky130_fd_sc_hd__dfxtp_1 with mismatch applied to its own devices, flipped
+its master latch about 17 ns after a clean clock edge while D and clk were
+steady, which is when the comparator fires. The modulator benches now count
+the comparator's own decision in phase 1, where the state is read too, and
+print capture_misses, the number of counted cycles whose decision the
+flip-flop did not hold at the next edge. The flip-flop stays as the load.
+
 4. Clock generator and sampler
 ==============================
 

@@ -34,10 +34,13 @@ or run that covers it.
        then reads 0.0039 FS off, beyond the 0.003 FS row.
      - high
      - N bits use N + 1 states: the state at the decision of the first counted
-       bit and at the decision after the last. Captured bits are shifted back
-       one cycle to their decisions, and each run lasts 32 + N + 1 cycles.
+       bit and at the decision after the last, and each run lasts 32 + N + 1
+       cycles. Each decision is read in phase 1 of its cycle, where the state
+       is read too; the load flip-flop's bits, one cycle later, are checked
+       against them (capture_misses).
      - ``tests/test_mean.py`` (ideal loop exact to 1e-6 FS, a state one step
-       short is caught), modulator bench
+       short, a swapped sign and unshifted flip-flop bits are caught),
+       modulator bench
    * - R2
      - With the switches frozen in phase 2 the SC CMFB node has no DC path, so
        the loop bench would read gain and margins around a saturated OTA.

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from angmod import post_modulator
-from angmod.mean import (SampleError, corrected_mean, decisions_from_record,
-                         read_record)
+from angmod.mean import (SampleError, capture_misses, corrected_mean,
+                         decisions_from_record, read_record)
 
 RATIO = 3.0
 VREF = 0.9
@@ -27,13 +27,19 @@ def ideal_loop(xin, cycles, start=1e-3):
     return decisions, state
 
 
-def write_record(path, xin, cycles, columns=None):
-    """A record as the modulator deck writes it: captured bits lag one edge."""
+def write_record(path, xin, cycles, columns=None, lost=()):
+    """A record as the modulator deck writes it: captured bits lag one edge.
+
+    Edges listed in lost capture the opposite of the decision before them.
+    """
     decisions, state = ideal_loop(xin, cycles)
     rails = np.where(decisions > 0, VDD, 0.0)
     captured = np.concatenate(([0.0], rails[:-1]))
+    for edge in lost:
+        captured[edge] = VDD - captured[edge]
     table = {
         "edge_time": np.arange(cycles) * PERIOD,
+        "decision": rails,
         "captured": captured,
         "state": state[:cycles],
         "bit_at_edge": np.concatenate(([0.0], rails[:-1])),
@@ -82,26 +88,34 @@ def test_bit_count_alone_is_off_by_the_state():
 # records as the deck writes them
 
 @pytest.mark.parametrize("xin", [-0.5, 0.0, 0.5])
-def test_record_with_flip_flop_lag(tmp_path, xin):
+def test_record_is_exact(tmp_path, xin):
     path = tmp_path / "record.txt"
     write_record(path, xin, 161)
-    decisions, start, end = decisions_from_record(read_record(path), 32, 128)
+    record = read_record(path)
+    decisions, start, end = decisions_from_record(record, 32, 128)
     assert abs(corrected_mean(decisions, start, end, RATIO, VREF) - xin) < 1e-6
+    assert capture_misses(record, 32, 128) == 0
 
 
-def test_record_without_lag_is_caught(tmp_path):
+def test_captured_bits_lag_one_edge(tmp_path):
     path = tmp_path / "record.txt"
     decisions, state = write_record(path, 0.37, 161)
     record = read_record(path)
-    unshifted = np.where(record.captured[32:160] > VDD / 2, 1.0, -1.0)
-    assert np.any(unshifted != decisions[32:160])
-    wrong = corrected_mean(unshifted, state[32], state[160], RATIO, VREF)
+    unshifted = record.captured[32:160] > VDD / 2
+    assert np.any(unshifted != (decisions[32:160] > 0))
+    wrong = corrected_mean(np.where(unshifted, 1.0, -1.0), state[32], state[160], RATIO, VREF)
     assert abs(wrong - 0.37) > 3e-3
+
+
+def test_lost_captures_are_counted(tmp_path):
+    path = tmp_path / "record.txt"
+    write_record(path, 0.1, 161, lost=(40, 41, 100, 160, 20))
+    assert capture_misses(read_record(path), 32, 128) == 4
 
 
 def test_columns_in_another_order(tmp_path):
     path = tmp_path / "record.txt"
-    order = ["edge_time", "vdd", "state", "xin", "bitb_at_edge", "captured", "bit_at_edge"]
+    order = ["edge_time", "vdd", "state", "decision", "xin", "bitb_at_edge", "captured", "bit_at_edge"]
     write_record(path, -0.5, 161, columns=order)
     decisions, start, end = decisions_from_record(read_record(path), 32, 128)
     assert abs(corrected_mean(decisions, start, end, RATIO, VREF) + 0.5) < 1e-6
@@ -115,6 +129,7 @@ def test_post_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["mean_error"]) < 1e-6
     assert int(printed["bits"]) == 128
     assert int(printed["ones"]) == 96
+    assert int(printed["capture_misses"]) == 0
 
 
 # inputs that must fail
@@ -132,7 +147,7 @@ def test_garbled_record_fails():
 
 def test_missing_column_fails(tmp_path):
     path = tmp_path / "record.txt"
-    write_record(path, 0.0, 161, columns=["edge_time", "captured", "state", "bit_at_edge", "xin", "vdd"])
+    write_record(path, 0.0, 161, columns=["edge_time", "decision", "captured", "state", "bit_at_edge", "xin", "vdd"])
     with pytest.raises(SampleError, match="bitb_at_edge"):
         read_record(path)
 
@@ -144,12 +159,13 @@ def test_short_record_fails(tmp_path):
         decisions_from_record(read_record(path), 32, 128)
 
 
-def test_mid_rail_bit_fails(tmp_path):
+@pytest.mark.parametrize("column", ["bit_at_edge", "bitb_at_edge", "decision"])
+def test_mid_rail_bit_fails(tmp_path, column):
     path = tmp_path / "record.txt"
     write_record(path, 0.0, 161)
     record = read_record(path)
-    record.bit_at_edge[100] = 0.9
-    with pytest.raises(SampleError, match="edge 100"):
+    getattr(record, column)[100] = 0.9
+    with pytest.raises(SampleError, match=f"{column} between 10% and 90% of vdd at edge 100"):
         decisions_from_record(record, 32, 128)
 
 

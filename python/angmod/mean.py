@@ -24,6 +24,7 @@ class Record:
     """Per-cycle samples of one modulator run, indexed by clock edge."""
 
     edge_time: np.ndarray      # clock rising edges (s)
+    decision: np.ndarray       # comparator output d in phase 1 (V)
     captured: np.ndarray       # flip-flop output after each edge (V)
     state: np.ndarray          # differential integrator output in phase 1 (V)
     bit_at_edge: np.ndarray    # comparator output d at each edge (V)
@@ -54,35 +55,45 @@ def corrected_mean(decisions, state_start, state_end, ratio, vref=1.0):
 def decisions_from_record(record, settle, count):
     """Decisions d[settle] .. d[settle+count-1] and states v[settle], v[settle+count].
 
-    The flip-flop captures decision k at edge k + 1, so captured bits are
-    shifted back one cycle. Every edge used must see d and db at a rail.
+    Decision k is the comparator's output in phase 1 of cycle k, where the
+    state v[k] is also read. Every edge used must see d and db at a rail.
     """
-    edges = record.captured.size
-    for name in ("edge_time", "state", "bit_at_edge", "bitb_at_edge"):
+    edges = record.decision.size
+    for name in ("edge_time", "captured", "state", "bit_at_edge", "bitb_at_edge"):
         if getattr(record, name).size != edges:
             raise SampleError(f"column {name} has {getattr(record, name).size} rows, not {edges}")
     if settle < 1 or count < 1:
         raise SampleError("settle and count must be positive")
     if edges < settle + count + 1:
         raise SampleError(f"{edges} edges recorded, {settle + count + 1} needed")
-    if not np.all(np.isfinite(record.captured)) or not np.all(np.isfinite(record.state)):
-        raise SampleError("record holds a value that is not a number")
+    for name in ("decision", "captured", "state"):
+        if not np.all(np.isfinite(getattr(record, name))):
+            raise SampleError(f"column {name} holds a value that is not a number")
 
     low, high = 0.1 * record.vdd, 0.9 * record.vdd
     used = slice(settle, settle + count + 1)
-    for name in ("bit_at_edge", "bitb_at_edge", "captured"):
+    for name in ("bit_at_edge", "bitb_at_edge", "decision", "captured"):
         values = getattr(record, name)[used]
         middle = (values > low) & (values < high)
         if np.any(middle):
             first = settle + int(np.argmax(middle))
             raise SampleError(f"{name} between 10% and 90% of vdd at edge {first}")
 
-    captured = record.captured[settle + 1: settle + count + 1]
-    decisions = np.where(captured > 0.5 * record.vdd, 1.0, -1.0)
+    decided = record.decision[settle: settle + count]
+    decisions = np.where(decided > 0.5 * record.vdd, 1.0, -1.0)
     return decisions, record.state[settle], record.state[settle + count]
 
 
-COLUMNS = ("edge_time", "captured", "state", "bit_at_edge", "bitb_at_edge", "xin", "vdd")
+def capture_misses(record, settle, count):
+    """Cycles whose decision the load flip-flop did not capture at the next edge."""
+    decided = record.decision[settle: settle + count] > 0.5 * record.vdd
+    captured = record.captured[settle + 1: settle + count + 1] > 0.5 * record.vdd
+    if decided.size != count or captured.size != count:
+        raise SampleError("record too short for the capture check")
+    return int(np.count_nonzero(decided != captured))
+
+
+COLUMNS = ("edge_time", "decision", "captured", "state", "bit_at_edge", "bitb_at_edge", "xin", "vdd")
 
 
 def read_record(path):
@@ -113,6 +124,7 @@ def read_record(path):
         raise SampleError(f"{path}: xin or vdd is not constant")
     return Record(
         edge_time=column["edge_time"],
+        decision=column["decision"],
         captured=column["captured"],
         state=column["state"],
         bit_at_edge=column["bit_at_edge"],

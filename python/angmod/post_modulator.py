@@ -11,7 +11,8 @@ import argparse
 import os
 import sys
 
-from angmod.mean import SampleError, corrected_mean, decisions_from_record, read_record
+from angmod.mean import (SampleError, capture_misses, corrected_mean, decisions_from_record,
+                         read_record)
 
 FULL_SCALE_V = 0.9     # differential reference, 1 FS
 CAP_RATIO = 3.0        # Ci / Cs, 6 units over 2
@@ -29,12 +30,14 @@ def main(argv=None):
         record = read_record(os.path.join(folder, options.record))
         decisions, start, end = decisions_from_record(record, options.settle, options.count)
         mean = corrected_mean(decisions, start, end, CAP_RATIO, FULL_SCALE_V)
+        misses = capture_misses(record, options.settle, options.count)
     except SampleError as error:
         print(f"ERROR {error}")
         return 1
 
     print(f"ones = {int((decisions > 0).sum())}")
     print(f"bits = {decisions.size}")
+    print(f"capture_misses = {misses}")
     print(f"state_start_v = {start:.6g}")
     print(f"state_end_v = {end:.6g}")
     print(f"corrected_mean = {mean:.6g}")

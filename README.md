@@ -76,14 +76,16 @@ The cells are in `cells/`, one block a file. Only the leaf cells are listed in
 ## 5 Testbenches
 
 Every transistor row has a plain ngspice deck in `bench/`. The corrected mean
-(N counted bits with N + 1 integrator states, bits shifted back one cycle from
-the load flip-flop) is computed by `python/angmod/` after the deck.
+uses N counted decisions with N + 1 integrator states, each read in phase 1 of
+its cycle, and is computed by `python/angmod/` after the deck. The bit output
+is loaded by a kit sky130_fd_sc_hd__dfxtp_1, whose captured bits are checked
+against the decisions (capture_misses).
 
 | Bench | Figures |
 |---|---|
-| modulator | mean_error, power_uw (and corrected_mean, ones, bits) |
+| modulator | mean_error, power_uw (and corrected_mean, ones, bits, capture_misses) |
 | modulator_offset | offset_mv under mismatch, 10 samples |
-| startup | settle_us, from a supply ramp of 10 us |
+| startup | settle_us from a supply ramp of 10 us, and the common-mode errors over the last 10 us |
 | integrator_loop | gain_db, phase_margin_deg, cm_phase_margin_deg, hold-phase margins |
 | settling | sampling_error_pct, integration_error_pct, output extremes of the step |
 | comparator | offset_mv, resolve_ns, energy_fj, 30 samples |
