@@ -14,7 +14,8 @@ all: test
 # Whole modulator at typical, +0.5 FS
 sim:
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) modulator --corner tt --at xin=0.5 | tee build/sim.log
+	@status=0; $(SIGNOFF) sim $(CONFIG) modulator --corner tt --at xin=0.5 > build/sim.log || status=1; \
+	cat build/sim.log; exit $$status
 	@grep -hE '^(corrected_mean|mean_error|ones|bits|power_uw) = ' \
 	  build/signoff/angmod.sim.modulator/spec/modulator/tt*/run.log \
 	  build/signoff/angmod.sim.modulator/spec/modulator/tt*/post.log

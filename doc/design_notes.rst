@@ -129,10 +129,17 @@ were all within 1 % of nominal, but three of its 64 captured bits differed
 from the decisions that drove the DAC. In that sample the load flip-flop, a
 kit sky130_fd_sc_hd__dfxtp_1 with mismatch applied to its own devices, flipped
 its master latch about 17 ns after a clean clock edge while D and clk were
-steady, which is when the comparator fires. The modulator benches now count
-the comparator's own decision in phase 1, where the state is read too, and
-print capture_misses, the number of counted cycles whose decision the
-flip-flop did not hold at the next edge. The flip-flop stays as the load.
+steady, which is when the comparator fires. The same happens without mismatch: 4 of 128 captures were missed in the
+modulator bench at tt and 0 FS. The cause is not found yet; the flip-flop's
+clock and D were steady at 1 ns resolution, and a sub-nanosecond disturbance
+or a solver artifact at the comparator's edge has not been ruled out. The
+modulator benches now count the comparator's own decision in phase 1, where
+the state is read too, and print capture_misses, the number of counted cycles
+whose decision the flip-flop did not hold at the next edge. The flip-flop
+stays as the load, and the open case is on the pending list.
+
+With both changes the offset sigma over the same 10 samples is 6.89 mV, from
+-9.6 to +14.2 mV (``signoff sim`` of modulator_offset at tt).
 
 4. Clock generator and sampler
 ==============================
