@@ -121,25 +121,33 @@ operating point of section 5.2 (ibias at -0.45 V) even with the nodeset, so
 two are used. The OTA gain is then 69.1 dB at tt and 65.3 dB at ss_cold
 (integrator_loop bench).
 
-3.6 Flip-flop capture under mismatch
-------------------------------------
+3.6 Flip-flop capture in the modulator benches
+----------------------------------------------
 
 After that change one sample (seed 10) still read 31 mV. Its integrator steps
 were all within 1 % of nominal, but three of its 64 captured bits differed
 from the decisions that drove the DAC. In that sample the load flip-flop, a
 kit sky130_fd_sc_hd__dfxtp_1 with mismatch applied to its own devices, flipped
 its master latch about 17 ns after a clean clock edge while D and clk were
-steady, which is when the comparator fires. The same happens without mismatch: 4 of 128 captures were missed in the
-modulator bench at tt and 0 FS. The cause is not found yet; the flip-flop's
-clock and D were steady at 1 ns resolution, and a sub-nanosecond disturbance
-or a solver artifact at the comparator's edge has not been ruled out. The
-modulator benches now count the comparator's own decision in phase 1, where
-the state is read too, and print capture_misses, the number of counted cycles
-whose decision the flip-flop did not hold at the next edge. The flip-flop
-stays as the load, and the open case is on the pending list.
+steady, which is when the comparator fires. The same happened without
+mismatch: 4 of 128 captures were missed in the modulator bench at tt and 0 FS,
+and 19 at ss_cold and +0.5 FS. The cause is
+the solver. Saved points 1.2 ns apart showed the master node stepping
+non-monotonically (0.70, 0.88, 0.65 V) across its switching point while the
+comparator's edge forced large steps, so a predicted step landed the latch in
+its other state. Gear integration cut the misses to one a run, and Gear with
+reltol = 1e-4 removed them in every run tried (tt at -0.5 FS, ss_cold at
+±0.5 FS, ff_hot at -0.5 FS), at 1.7 times the run time; a maximum step of
+0.5 ns also removed them, at 2.4 times. Gear with reltol = 1e-4 is set in
+the sign-off configuration for every bench. The modulator benches still count the
+comparator's own decisions, read in phase 1 with the state, and print
+capture_misses, the counted decisions that the flip-flop did not hold at the
+next edge; the project's row bit_capture holds it at 0.
 
-With both changes the offset sigma over the same 10 samples is 6.89 mV, from
--9.6 to +14.2 mV (``signoff sim`` of modulator_offset at tt).
+With the bias change and the decisions read at the comparator, the offset
+sigma over the same 10 samples was 6.89 mV, from -9.6 to +14.2 mV
+(``signoff sim`` of modulator_offset at tt, before the solver settings above
+changed); the README gives the figure of the last CI run.
 
 4. Clock generator and sampler
 ==============================
