@@ -23,7 +23,50 @@ hand-written SPICE subcircuit on the kit's devices.
 
 ## 1 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification and the project's own
+rows, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C) and ff_hot (1.98 V, 85 C). Every figure comes from the CI run
+of commit ba74300 on 2026-12-23 (`bash .ci/run` in a fresh clone with an empty
+HOME, 724 s of wall time on 8 cores). Its last line was `SIGNOFF OPEN`, so
+every item that failed is on the pending list. Schematic figures come from the
+hand-written netlists with junction areas and estimated wire loads. Nothing is
+extracted yet, so the rows that the specification asks for after extraction
+stay open until the integrator is drawn. Noise is not estimated yet.
+
+| Row | Figure | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|---|
+| sndr_peak | Peak SNDR in 2 kHz | ≥ 62 dB | – | – | model | pending: the model is not built |
+| sndr_peak_stretch | Peak SNDR in 2 kHz (stretch) | ≥ 66 dB | – | – | model | pending: the model is not built |
+| model_agreement | Corrected mean, model against transistors | ≤ 0.003 FS | – | – | model, schematic | pending: the model is not built |
+| mean_typical | Corrected mean error at -0.5, 0, +0.5 FS | ≤ 0.003 FS | 8.70e-5 FS | tt, -0.5 FS | schematic | met |
+| mean_corners | Corrected mean error, every corner, no mismatch | ≤ 0.005 FS | 3.05e-4 FS | ff_hot, +0.5 FS | schematic | met |
+| power | Modulator power (vdd, references, ibias at vdd) | ≤ 40 uW | 12.3 uW | tt, 0 FS | schematic | met |
+| startup | Start-up until both common modes hold within 20 mV | ≤ 100 us | 24.2 us | ss_cold | schematic | met |
+| modulator_offset | Input-referred offset sigma, untrimmed (reported) | no limit | 6.87 mV | tt, 10 samples | schematic | reported |
+| ota_gain | OTA DC gain, integrating configuration, 0 and ±0.6 V | ≥ 60 dB | 65.3 dB | ss_cold | schematic | met on the schematic, open after extraction |
+| ota_phase_margin | Differential loop phase margin, phase 2 | ≥ 60 deg | 84.2 deg | ff_hot | schematic | met on the schematic, open after extraction |
+| cmfb_phase_margin | Common-mode loop phase margin, phase 2 | ≥ 60 deg | 84.9 deg | ff_hot | schematic | met on the schematic, open after extraction |
+| settle_sampling | Sampling step error at the end of phase 1 | ≤ 0.1 % | 2.0e-4 % | ss_cold | schematic | met on the schematic, open after extraction |
+| settle_integration | Largest integration step error at the end of phase 2 | ≤ 0.1 % | 0.0101 % | ss_cold | schematic | met on the schematic, open after extraction |
+| comparator_resolve | Decision time for 1 mV beyond the offset | ≤ 100 ns | 3.75 ns | ss_cold, 30 samples | schematic | met |
+| comparator_offset | Comparator offset sigma | ≤ 10 mV | 4.27 mV | tt, 30 samples | schematic | met |
+| comparator_energy | Energy per decision (stretch) | ≤ 300 fJ | 282 fJ | ff_hot, 30 samples | schematic | met |
+| decimator_bench | sinc2 bench: words that differ | 0 | – | – | logic | pending: the decimator is not built |
+| decimator_reset | Reset test: unknown outputs | 0 | – | – | logic | pending: the decimator is not built |
+| decimator_route | Violations after detailed routing | 0 | – | – | layout | pending: the decimator is not built |
+| decimator_setup_slack | Setup slack, slow and fast, 5% derate | ≥ 0 ns | – | – | layout | pending: the decimator is not built |
+| decimator_hold_slack | Hold slack, slow and fast, 5% derate | ≥ 0 ns | – | – | layout | pending: the decimator is not built |
+| decimator_power | Decimator power (reported) | no limit | – | – | layout | pending: the decimator is not built |
+| hold_phase_margin | Differential loop phase margin, phase 1 (own row) | ≥ 60 deg | 79.3 deg | ff_hot | schematic | met |
+| hold_cmfb_phase_margin | Common-mode loop phase margin, phase 1 (own row) | ≥ 60 deg | 77.2 deg | ss_cold | schematic | met |
+| clock_nonoverlap | Non-overlap of the two phases (own row) | 3 to 20 ns | 6.45 ns | ff_hot | schematic | met |
+| clock_delay | Fall delay of p1d and p2d (own row) | ≥ 2 ns | 4.66 ns | ff_hot | schematic | met |
+| bit_capture | Decisions missed by the load flip-flop (own row) | 0 | 0 | every corner and input | schematic | met |
+
+The items not built yet (the real-number model, the sinc2 decimator and its
+flow, the drawn integrator, the planted faults, the noise estimates, the runs
+at the crossings of the ranges and the datasheet) are listed with their
+reasons in `signoff/pending`, which CI prints.
 
 ## 2 Set-up
 
