@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sim test pytest signoff pending clean
+.PHONY: all sim test pytest signoff pending crossings clean
 
 all: test
 
@@ -31,6 +31,13 @@ signoff:
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	exit $$status
+
+# Short benches at the crossings of the ranges, outside CI
+CROSSINGS := ff_low_hot,ss_high_cold,ff_low_cold,ss_lowrc_low_cold,ff_highrc_high_hot
+crossings:
+	@mkdir -p build
+	$(SIGNOFF) sim corners/crossings.toml comparator integrator_loop settling clockgen startup \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
 
 pending:
 	@echo "---- signoff/pending"

@@ -149,6 +149,100 @@ sigma over the same 10 samples was 6.89 mV, from -9.6 to +14.2 mV
 (``signoff sim`` of modulator_offset at tt, before the solver settings above
 changed); the README gives the figure of the last CI run.
 
+3.7 Output range at fast process and low supply
+------------------------------------------------
+
+At ff, 1.62 V and 85 C the loop bench read 45.7 dB of gain at ±0.6 V
+differential output against 68 dB at 0 V. The folding nodes sat 0.34 V below
+the supply, so at 1.2 V output the PMOS cascode kept only 77 mV across it and
+was in triode (its gds rose from 0.18 to 7.2 uS). The triode stack that sets
+cp gave 0.34 V there, because its drop grows as mobility falls with
+temperature. The variants below were run with ``signoff sim`` of
+integrator_loop at tt, ss_cold, ff_hot and three crossings; the table gives
+the least gain at ±0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Triode stack L
+     - PMOS cascode
+     - Folding unit
+     - tt
+     - ss_cold
+     - ff, 1.62 V, 85 C
+   * - 2 × 6 um
+     - 4/0.5 um
+     - 1.5/2 um, LVT
+     - 69.1 dB
+     - 65.3 dB
+     - 45.7 dB
+   * - 2 × 3 um
+     - 4/0.5 um
+     - 1.5/2 um, LVT
+     - 63.8 dB
+     - 60.8 dB
+     - 58.9 dB
+   * - 2 × 4 um
+     - 8/1 um
+     - 1.5/2 um, LVT
+     - 71.3 dB
+     - 69.2 dB
+     - 62.7 dB
+   * - 2 × 4 um
+     - 8/1 um
+     - 4/4 um, LVT
+     - 74.0 dB
+     - 72.1 dB
+     - 66.2 dB
+
+   * - 2 × 4 um
+     - 8/0.5 um
+     - 4/4 um, regular Vt
+     - 76.2 dB
+     - 74.4 dB
+     - 65.5 dB
+
+A shorter stack alone keeps the cascode in saturation but costs gain at every
+corner, since the LVT folding sources then sit 0.1 V above their Vdsat and
+their output conductance rises. The fix keeps the 2 × 4 um stack (0.18 to
+0.25 V across the folding sources), widens the PMOS cascode to 8 um so that it
+stays in weak inversion, and makes each folding unit 4/4 um, which lowers its
+conductance at the reduced Vds. The folding units then moved to regular Vt
+for matching (section 3.8); with them an 8/1 um cascode left 62.5 degrees of
+phase-1 margin at ff, 1.62 V and -40 C, so the cascode is 8/0.5 um, which
+gives at least 71 degrees at every corner and crossing. The integration error
+at ff, 1.62 V and 85 C fell from 0.050 % to 0.039 % (settling bench), and the
+start-up time is unchanged within 2 us. The project rows ota_gain_low_supply
+and settle_low_supply keep the case in CI.
+
+3.8 Output common mode under mismatch
+-------------------------------------
+
+The first mismatch run of the loop bench (10 samples at tt) failed its own
+check in 4 samples: the output common mode sat from -9.6 to +11.2 mV off vcm
+against the bench's 5 mV. With a switched-capacitor CMFB the output common
+mode moves one for one with the sink gate voltage that balances the branch
+currents, so every current error appears there. The sink current was the
+difference of the folding current and half the tail, which multiplied the
+error of the folding sources' bias chain (two NMOS units copied from the ibias
+diode and two LVT PMOS units copied to sixteen) by 1.6. The kit gives
+pfet_01v8_lvt a threshold mismatch of 10.9 mV·um against 5.9 mV·um for
+pfet_01v8 and 3.4 mV·um for nfet_01v8. The attempts, each with 10 samples:
+
+1. Every NMOS unit at 2/4 um in place of 1/2 um: -6.7 to +6.2 mV at tt.
+2. Also four bias units on each side: the loop bench found a false operating
+   point at ss_cold in every sample (section 5.4).
+3. Also regular-Vt PMOS folding and bias units of 4/4 um: -3.2 to +4.1 mV at
+   tt and -4.9 to +3.5 mV at ss_cold, too close to the check.
+4. Also the tail moved from the ibias diode to cmc, with four bias units: the
+   CMFB then sets 16 NMOS units against 16 PMOS units, the factor of 1.6 is
+   gone, and the ibias diode's own error cancels. The range is -2.9 to
+   +1.7 mV at tt and ss_cold (sigma 1.3 mV), and gain and margins move by less
+   than 1 dB and 3 degrees between samples.
+
+The design keeps the fourth. The bias branch now draws 1 uA, so the OTA takes
+0.9 uW more.
+
 4. Clock generator and sampler
 ==============================
 
@@ -195,3 +289,16 @@ their charge undefined. In the settling bench the output common mode then sat
 250 mV low at the measured step. The bench now reads the ibias diode's voltage
 from an operating point first and starts cmc there, which is the CMFB's
 balance, and the output common mode starts within 13 mV of vcm at ss_cold.
+
+5.4 False operating point through the bench's CMFB path
+--------------------------------------------------------
+
+With four bias units the loop bench at ss_cold settled in every sample on a
+point with the ibias pin at -0.35 to -0.84 V and the output common mode at
+0.65 V. The bench's DC path for cmfb follows the output average plus the
+ibias pin voltage less vcm, so a low pin pulled cmfb below ground, where the
+CMFB's phase-1 switches turn on and carry the bias current away from the pin.
+The real cmfb node has no DC path, so the state exists only in the bench.
+Nodesets on more bias nodes made it worse. The bench source is now held at
+0.2 V or above, far below its working level of about 0.55 V, and every sample
+finds the working point.
