@@ -15,8 +15,8 @@ XCSN cmfb outn sky130_fd_pr__cap_mim_m3_1 w=4.18 l=4.18
 
 *------------------------------------------------------------- Refresh capacitors
 
-XCRP rcp rop sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35     $ 12.5 fF, a quarter of the error a cycle
-XCRN rcn ron sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCRP rcp rop sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85     $ 50 fF, refreshes the large cmc load in a few cycles
+XCRN rcn ron sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 *------------------------------------------------------------- Charge in phase 2
 

@@ -243,6 +243,26 @@ pfet_01v8 and 3.4 mV·um for nfet_01v8. The attempts, each with 10 samples:
 The design keeps the fourth. The bias branch now draws 1 uA, so the OTA takes
 0.9 uW more.
 
+3.9 Slow common-mode refresh after the larger units
+---------------------------------------------------
+
+With the fourth change the start-up bench failed at tt and at four of the five
+crossings: over the last 10 us of the run the output common mode was still
+47 mV off vcm and the summing nodes 140 mV off. cmc now drives 16 NMOS units
+of 8 um² in place of 10 units of 2 um², about 0.7 pF, while the refresh
+capacitors moved only 25 fF of charge a cycle, so the CMFB's level took about
+30 cycles to settle. Two fixes were run with the start-up bench at tt:
+
+1. Every NMOS unit back at 1/2 um: start-up 25.2 us, but the loop bench's
+   output common mode then spread from -2.2 to +4.5 mV over the mismatch
+   samples.
+2. Refresh capacitors of 50 fF (4.85 um square, the array's unit) in place of
+   12.5 fF: start-up 19.3 us at tt, 21.3 us at ss_cold and 18.3 us at ff_hot,
+   with both common modes within 7 mV over the last 10 us, and the mismatch
+   spread from -1.4 to +2.4 mV.
+
+The design keeps the second.
+
 4. Clock generator and sampler
 ==============================
 
