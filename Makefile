@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sim test pytest signoff pending crossings clean
+.PHONY: all sim test pytest layout png signoff pending crossings clean
 
 all: test
 
@@ -19,6 +19,18 @@ sim:
 	@grep -hE '^(corrected_mean|mean_error|ones|bits|power_uw) = ' \
 	  build/signoff/angmod.sim.modulator/spec/modulator/tt*/run.log \
 	  build/signoff/angmod.sim.modulator/spec/modulator/tt*/post.log
+
+# Drawn integrator, written to build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/angmod_integrator.tcl > magic.log 2>&1
+	@test -s build/layout/angmod_integrator.gds || { cat build/layout/magic.log; echo "ERROR no GDS written"; exit 1; }
+
+# Picture of the layout for the datasheet
+png: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -48,6 +60,7 @@ test:
 	@mkdir -p build
 	@status=0; \
 	$(MAKE) --no-print-directory pytest || status=1; \
+	$(MAKE) --no-print-directory layout || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

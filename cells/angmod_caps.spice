@@ -31,16 +31,4 @@ XCIN4 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN5 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCIN6 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* Estimated parasitics
-* The kit's MIM model has none. Metal3 bottom plates to substrate take about
-* 1.5 fF a unit with fringe; top-plate routing about 3 fF a node.
-CPBP botp 0 3f
-CPBN botn 0 3f
-CPOP outp 0 9f
-CPON outn 0 9f
-CPTP topp 0 3f
-CPTN topn 0 3f
-CPSP sum_p 0 3f
-CPSN sum_n 0 3f
-
 .ends angmod_caps

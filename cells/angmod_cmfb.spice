@@ -50,12 +50,4 @@ XMP8 cmfb  p1b rcn  vdd sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.1
 * ends. One dummy of the same size takes back both halves.
 XMD9 cmfb  p1b cmfb vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as XMN6, absorbs XMN6 and XMN8
 
-*------------------------------------------------------------- Estimated wire loads
-
-CWC  cmfb 0 3f
-CWTP rop 0 2f
-CWTN ron 0 2f
-CWBP rcp 0 1f
-CWBN rcn 0 1f
-
 .ends angmod_cmfb

@@ -43,10 +43,4 @@ XMCPP refn crossb botp vdd sky130_fd_pr__pfet_01v8     W=2 L=0.15 ad=0.58 as=0.5
 XMCNN refp cross  botn vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 XMCPN refp crossb botn vdd sky130_fd_pr__pfet_01v8     W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
 
-* Estimated wire loads
-CWPA pass   0 1f
-CWPB passb  0 1f
-CWCA cross  0 1f
-CWCB crossb 0 1f
-
 .ends angmod_dac

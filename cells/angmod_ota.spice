@@ -109,12 +109,4 @@ XMNB3B1  b3y   cn    b3z   vss sky130_fd_pr__nfet_01v8     W=0.42  L=7.0  ad=0.1
 XMNB3B2  b3z   cn    b3v   vss sky130_fd_pr__nfet_01v8     W=0.42  L=7.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ triode, 0.25 V across the sinks
 XMNB3B3  b3v   cn    vss   vss sky130_fd_pr__nfet_01v8     W=0.42  L=7.0  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ triode, 0.25 V across the sinks
 
-*------------------------------------------------------------- Estimated wire loads
-
-CWFP foldp 0 2f
-CWFN foldn 0 2f
-CWT  tail  0 1f
-CWC  cmc   0 2f
-CWI  ibias 0 2f
-
 .ends angmod_ota

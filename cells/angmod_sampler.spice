@@ -34,10 +34,4 @@ XMSPN  sum_n p2b topn vdd sky130_fd_pr__pfet_01v8     W=1 L=0.15 ad=0.29 as=0.29
 XMDMP  sum_p p2b  sum_p vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the area of XMSNP
 XMDMN  sum_n p2b  sum_n vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the area of XMSNN
 
-* Estimated wire loads
-CWBP botp 0 2f
-CWBN botn 0 2f
-CWTP topp 0 2f
-CWTN topn 0 2f
-
 .ends angmod_sampler
