@@ -46,10 +46,10 @@ signoff:
 
 # Short benches at the crossings of the ranges, outside CI
 CROSSINGS := ff_low_hot,ss_high_cold,ff_low_cold,ss_lowrc_low_cold,ff_highrc_high_hot
-crossings:
+crossings: layout
 	@mkdir -p build
 	$(SIGNOFF) sim corners/crossings.toml comparator integrator_loop settling clockgen startup \
-	  --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings $(JOBS) | tee build/crossings.log
 
 pending:
 	@echo "---- signoff/pending"

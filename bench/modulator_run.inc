@@ -59,7 +59,7 @@ xload clk bit 0 0 vdig vdig q sky130_fd_sc_hd__dfxtp_1
 .save v(clk) v(bit) v(xdut.db) v(q) v(xdut.outp) v(xdut.outn)
 + i(vdd) i(vrefp) i(vrefn) i(vcm)
 
-.tran 2n {tstop}
+.tran 10n {tstop}
 
 .control
 set num_threads=1

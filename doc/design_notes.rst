@@ -322,3 +322,99 @@ The real cmfb node has no DC path, so the state exists only in the bench.
 Nodesets on more bias nodes made it worse. The bench source is now held at
 0.2 V or above, far below its working level of about 0.55 V, and every sample
 finds the working point.
+
+6. Layout
+=========
+
+6.1 Fixed bounding box at twice its size
+----------------------------------------
+
+Setting a block's FIXED_BBOX property from ``box values`` while Magic's snap
+was in lambda wrote a boundary twice the real size, and the sign-off tool then
+reported an OTA area of 11,760 um² for a 2,940 um² block. The capacitor and
+CMFB blocks now set the property with snap internal, and the OTA sets none.
+
+6.2 Guard rings of unequal length
+---------------------------------
+
+Magic's full rules reject device guard rings of different lengths that partly
+overlap between subcells, although rings of equal size that abut exactly pass.
+In the OTA, where unequal rings meet, they are kept 0.5 um apart and joined
+with a li1 strap.
+
+6.3 Supply rails beside the MIM plates
+--------------------------------------
+
+The first assembly dropped each block's supply strip to its rail with a via2
+and a metal3 wire on the strip itself. KLayout's deck found the metal3 within
+1.2 um of the dummy capacitors' bottom plates (capm.2b_a) and Magic within
+1.34 um of a MIM cap (capm.11), and at the switch block the metal3 came within
+0.3 um of the block's own metal3 (m3.2). Each strip now reaches its rail
+through a metal2 tab that leaves the block by 1.5 um, with the via2 and the
+rail's metal3 outside every block.
+
+6.4 Summing-node coupling in the array
+--------------------------------------
+
+The summing-node tracks first ran side by side in the array's routing
+channels, which coupled sum_p to sum_n by 9.4 fF. They were moved apart, and
+the coupling is 3.3 fF in the capacitor block's own extraction.
+
+6.5 Extracted loads against the estimates
+-----------------------------------------
+
+The table below compares the extracted wiring capacitance of the main nets
+(``signoff run signoff/angmod_integrator.toml``, its pex netlist, summed over
+every capacitor that touches the net, couplings included) with the estimates
+that the leaves carried before the integrator was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate
+     - Extracted
+   * - sum_p, sum_n
+     - 3 fF
+     - 48.6 fF, 49.8 fF
+   * - outp, outn
+     - 9 fF
+     - 67.9 fF, 69.6 fF
+   * - botp, botn
+     - 5 fF
+     - 34.2 fF, 34.4 fF
+   * - topp, topn
+     - 5 fF
+     - 26.6 fF, 27.3 fF
+   * - foldp, foldn
+     - 2 fF
+     - 44.7 fF, 45.0 fF
+   * - cmc
+     - 2 fF
+     - 45.1 fF
+
+The summing nodes carry about 16 fF to the outputs from Magic's own
+plate-edge model of the MIM units. The estimates were low by a factor of 5 to
+22, but the extracted integrator still keeps 79 degrees of margin at every
+corner (integrator_alone).
+
+6.6 A layout fault that shorted nothing
+---------------------------------------
+
+The first planted layout fault moved the outn jog between the OTA and the
+CMFB onto the column of outp. The two metal3 segments then shared a column
+but not a span of height, so nothing was shorted and LVS still matched,
+which the faults check reported. The fault now moves outn onto the ibias
+column, whose span covers it, and LVS catches the short.
+
+5.5 CI time with the extracted integrator
+-----------------------------------------
+
+With the extracted integrator one modulator run of 161 cycles took 950 to
+1,030 s with eight runs in parallel, against about 640 s for the schematic,
+which put CI near 45 minutes. Two changes brought a run to 450 to 480 s, with
+corrected means within 1e-6 FS of the slower runs at tt -0.5 FS and ss_cold
++0.5 FS and no missed capture there or at ff_hot +0.5 FS: the KLU solver in place of
+Sparse (1.37 times faster on its own), and a print step of 10 ns in place of
+2 ns in the mean benches, because ngspice also caps its internal step at the
+print step.

@@ -143,3 +143,90 @@ transmission-gate conduction at ss_cold, the folded-cascode range at 1.62 V,
 leakage at ff_hot, summing-node start-up, overload recovery of a first-order
 loop, the kT/C estimate, the quantisation-limited SNDR, the decimator word
 width and the flip-flop's hold margin.
+
+3. Review of the first cut
+==========================
+
+The first cut was read cell by cell and bench by bench, one modulator waveform
+was read at tt and +0.5 FS, and its short benches were run at crossings of the
+specification's ranges. The changed plan (dither, first valid word and the
+drawn integrator) was then reviewed again. The table below lists the findings
+that this step of the design covers, with their fixes and the runs that cover
+them. The dither findings T2 to T4 belong to the dither and are taken up with
+it. Every run named here is the CI run given in the README's results table
+unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ff, 1.62 V and 85 C the OTA gain at ±0.6 V differential output was
+       45.7 dB against 68 dB at 0 V, and the integration error 0.050 %. The
+       folding nodes sat 0.34 V below the supply, which left the PMOS
+       cascodes in triode at 1.2 V output.
+     - high
+     - Triode stack of 2 × 4 um (0.18 to 0.25 V across the folding sources),
+       PMOS cascodes of 8/0.5 um, folding units of 4/4 um (design notes,
+       section 3.7). The gain there is now above 64 dB.
+     - rows ota_gain_low_supply and settle_low_supply (ff_hot at 1.62 V);
+       ``make crossings``
+   * - C2
+     - The OTA, CMFB and bias had never had a mismatch run on their own
+       benches. The first such run failed the loop bench's 5 mV check of the
+       output common mode in 4 of 10 samples at tt.
+     - medium
+     - The tail joins the sinks on cmc, the bias chain has four units a side,
+       every PMOS unit is regular-Vt and every NMOS unit 2/4 um (design notes,
+       sections 3.8 and 3.9).
+     - rows ota_gain_mismatch, ota_phase_margin_mismatch,
+       cmfb_phase_margin_mismatch, hold_phase_margin_mismatch and
+       hold_cmfb_phase_margin_mismatch (10 samples at tt and ss_cold; the
+       bench fails a sample whose output common mode is more than 5 mV off);
+       settle_sampling_mismatch and settle_integration_mismatch (10 samples
+       at ss_cold); clock_nonoverlap_mismatch and clock_delay_mismatch
+       (10 samples at ff_hot)
+   * - C3
+     - Estimated wire and plate capacitors in the integrator's leaves would
+       be counted twice once the extracted netlist carries the real ones.
+     - medium
+     - The sampler, DAC, capacitor, OTA and CMFB leaves lost their estimates
+       when the integrator was drawn. The comparator and clock generator,
+       still schematics, keep theirs.
+     - the cells; the pex check of the integrator's configuration
+   * - C4
+     - The results table gave one worst figure a row without saying whether
+       it came from the schematic or the extracted layout, so a row required
+       after extraction could not be told from one met on the schematic.
+     - medium
+     - The table names the netlist of every figure and keeps the schematic
+       figure beside the extracted one for the rows that moved.
+     - the README's results table
+   * - T1
+     - Once the integrator is drawn, nothing showed that the benches run its
+       extracted netlist and not the schematic that the decks include by
+       path.
+     - medium
+     - The integrator is the listed cell with its layout key and its leaves
+       have ``layout = ""``. The run.sp and cells.spice of integrator_loop
+       and settling were read after the switch: the deck's include of the
+       integrator's schematic is gone, cells.spice holds the extracted
+       angmod_integrator with its wiring capacitors, and the only cell left
+       as a schematic is the comparator (and the clock generator in
+       settling).
+     - ``signoff sim`` of integrator_loop at tt and of settling at ss_cold;
+       the layout fault
+   * - T5
+     - Once the integrator is drawn, a planted slip in a leaf's SPICE reaches
+       only LVS and moves no figure.
+     - medium
+     - The circuit fault is in the clock generator, a schematic (a ramp
+       pull-down drawn 0.8 um long in place of 8 um, caught by
+       clock_nonoverlap at every corner). The layout fault is in the layout
+       script (the outn jog takes the ibias column, caught by LVS).
+     - the faults check of both configurations
