@@ -21,6 +21,11 @@ vdd vdd 0 {vdd}
 * Without it, ngspice in the signoff's compatibility mode (hsa) settles at
 * ss_cold on a false solution with the pin at -0.46 V and every branch off.
 .nodeset v(ibias)=0.7
+
+* The default 100 Newton iterations ran out at ss_cold on the schematic at
+* 0.6 V differential, gmin and source stepping failed, and ngspice fell back
+* to a transient operating point far from the circuit's.
+.option itl1=1000
 ibsrc vdd ibias 1u
 rbsrc vdd ibias 100meg
 cbsrc vdd ibias 1p

@@ -323,6 +323,31 @@ Nodesets on more bias nodes made it worse. The bench source is now held at
 0.2 V or above, far below its working level of about 0.55 V, and every sample
 finds the working point.
 
+5.5 CI time with the extracted integrator
+-----------------------------------------
+
+With the extracted integrator one modulator run of 161 cycles took 950 to
+1,030 s with eight runs in parallel, against about 640 s for the schematic,
+which put CI near 45 minutes. Two changes brought a run to 450 to 480 s, with
+corrected means within 1e-6 FS of the slower runs at tt -0.5 FS and ss_cold
++0.5 FS and no missed capture there or at ff_hot +0.5 FS: the KLU solver in place of
+Sparse (1.37 times faster on its own), and a print step of 10 ns in place of
+2 ns in the mean benches, because ngspice also caps its internal step at the
+print step.
+
+5.6 Operating point that fell back to a transient
+-------------------------------------------------
+
+A run of the loop bench on the schematic at ss_cold read an output common mode
+of 19 mV at 0.6 V differential, and the bench failed on its own check. The
+log showed that Newton iteration, gmin stepping and source stepping had all
+failed and that ngspice had taken a transient operating point, which does not
+hold the bench's DC paths. The same deck converged directly with 1,000 Newton
+iterations in place of the default 100, so the fixture now sets
+``itl1=1000``. The extracted integrator's figures in CI are unchanged by it
+to the printed digits (integrator_loop at tt, ss_cold and ff_hot, and the
+20 mismatch samples).
+
 6. Layout
 =========
 
@@ -406,15 +431,3 @@ CMFB onto the column of outp. The two metal3 segments then shared a column
 but not a span of height, so nothing was shorted and LVS still matched,
 which the faults check reported. The fault now moves outn onto the ibias
 column, whose span covers it, and LVS catches the short.
-
-5.5 CI time with the extracted integrator
------------------------------------------
-
-With the extracted integrator one modulator run of 161 cycles took 950 to
-1,030 s with eight runs in parallel, against about 640 s for the schematic,
-which put CI near 45 minutes. Two changes brought a run to 450 to 480 s, with
-corrected means within 1e-6 FS of the slower runs at tt -0.5 FS and ss_cold
-+0.5 FS and no missed capture there or at ff_hot +0.5 FS: the KLU solver in place of
-Sparse (1.37 times faster on its own), and a print step of 10 ns in place of
-2 ns in the mean benches, because ngspice also caps its internal step at the
-print step.

@@ -9,7 +9,10 @@ over a 2 kHz band. A sinc2 decimator by 256 is planned to follow it.
 The comparator is a clocked StrongARM latch with no static current, in place of
 the usual statically biased preamplifier. The loop shapes the latch's offset and
 noise out of the band, and the integrator swing absorbs them. Every block is a
-hand-written SPICE subcircuit on the kit's devices.
+hand-written SPICE subcircuit on the kit's devices. The integrator core (OTA,
+CMFB, switches and the common-centroid capacitor array) is drawn by one Magic
+script from the kit's device generators, and every bench that contains it
+simulates its extracted netlist.
 
 ```
              clk --> clockgen --> p1 p1d p2 p2d (and complements)
@@ -25,62 +28,93 @@ hand-written SPICE subcircuit on the kit's devices.
 
 The table below gives every row of the specification and the project's own
 rows, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C) and ff_hot (1.98 V, 85 C). Every figure comes from the CI run
-of commit ba74300 on 2026-12-23 (`bash .ci/run` in a fresh clone with an empty
-HOME, 724 s of wall time on 8 cores). Its last line was `SIGNOFF OPEN`, so
-every item that failed is on the pending list. Schematic figures come from the
-hand-written netlists with junction areas and estimated wire loads. Nothing is
-extracted yet, so the rows that the specification asks for after extraction
-stay open until the integrator is drawn. Noise is not estimated yet.
+(1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every
+figure comes from the CI run of commit COMMIT on 2026-12-23 (`bash .ci/run` in
+a fresh clone with an empty HOME, WALL s of wall time on 8 cores). The last
+lines were `SIGNOFF OPEN` for `signoff/angmod.toml` (27 of 34 spec items
+passed) and `SIGNOFF PASS` for `signoff/angmod_integrator.toml`, so every item
+that failed is on the pending list.
 
-| Row | Figure | Limit | Worst | Where | From | Status |
-|---|---|---|---|---|---|---|
-| sndr_peak | Peak SNDR in 2 kHz | ≥ 62 dB | – | – | model | pending: the model is not built |
-| sndr_peak_stretch | Peak SNDR in 2 kHz (stretch) | ≥ 66 dB | – | – | model | pending: the model is not built |
-| model_agreement | Corrected mean, model against transistors | ≤ 0.003 FS | – | – | model, schematic | pending: the model is not built |
-| mean_typical | Corrected mean error at -0.5, 0, +0.5 FS | ≤ 0.003 FS | 8.70e-5 FS | tt, -0.5 FS | schematic | met |
-| mean_corners | Corrected mean error, every corner, no mismatch | ≤ 0.005 FS | 3.05e-4 FS | ff_hot, +0.5 FS | schematic | met |
-| power | Modulator power (vdd, references, ibias at vdd) | ≤ 40 uW | 12.3 uW | tt, 0 FS | schematic | met |
-| startup | Start-up until both common modes hold within 20 mV | ≤ 100 us | 24.2 us | ss_cold | schematic | met |
-| modulator_offset | Input-referred offset sigma, untrimmed (reported) | no limit | 6.87 mV | tt, 10 samples | schematic | reported |
-| ota_gain | OTA DC gain, integrating configuration, 0 and ±0.6 V | ≥ 60 dB | 65.3 dB | ss_cold | schematic | met on the schematic, open after extraction |
-| ota_phase_margin | Differential loop phase margin, phase 2 | ≥ 60 deg | 84.2 deg | ff_hot | schematic | met on the schematic, open after extraction |
-| cmfb_phase_margin | Common-mode loop phase margin, phase 2 | ≥ 60 deg | 84.9 deg | ff_hot | schematic | met on the schematic, open after extraction |
-| settle_sampling | Sampling step error at the end of phase 1 | ≤ 0.1 % | 2.0e-4 % | ss_cold | schematic | met on the schematic, open after extraction |
-| settle_integration | Largest integration step error at the end of phase 2 | ≤ 0.1 % | 0.0101 % | ss_cold | schematic | met on the schematic, open after extraction |
-| comparator_resolve | Decision time for 1 mV beyond the offset | ≤ 100 ns | 3.75 ns | ss_cold, 30 samples | schematic | met |
-| comparator_offset | Comparator offset sigma | ≤ 10 mV | 4.27 mV | tt, 30 samples | schematic | met |
-| comparator_energy | Energy per decision (stretch) | ≤ 300 fJ | 282 fJ | ff_hot, 30 samples | schematic | met |
-| decimator_bench | sinc2 bench: words that differ | 0 | – | – | logic | pending: the decimator is not built |
-| decimator_reset | Reset test: unknown outputs | 0 | – | – | logic | pending: the decimator is not built |
-| decimator_route | Violations after detailed routing | 0 | – | – | layout | pending: the decimator is not built |
-| decimator_setup_slack | Setup slack, slow and fast, 5% derate | ≥ 0 ns | – | – | layout | pending: the decimator is not built |
-| decimator_hold_slack | Hold slack, slow and fast, 5% derate | ≥ 0 ns | – | – | layout | pending: the decimator is not built |
-| decimator_power | Decimator power (reported) | no limit | – | – | layout | pending: the decimator is not built |
-| hold_phase_margin | Differential loop phase margin, phase 1 (own row) | ≥ 60 deg | 79.3 deg | ff_hot | schematic | met |
-| hold_cmfb_phase_margin | Common-mode loop phase margin, phase 1 (own row) | ≥ 60 deg | 77.2 deg | ss_cold | schematic | met |
-| clock_nonoverlap | Non-overlap of the two phases (own row) | 3 to 20 ns | 6.45 ns | ff_hot | schematic | met |
-| clock_delay | Fall delay of p1d and p2d (own row) | ≥ 2 ns | 4.66 ns | ff_hot | schematic | met |
-| bit_capture | Decisions missed by the load flip-flop (own row) | 0 | 0 | every corner and input | schematic | met |
+The column From names the netlist. "Extracted" means the integrator's
+extracted layout (capacitance only) with the comparator and the clock
+generator as schematics, which carry estimated wire loads; the sign-off
+tool's own status text says "on the schematic" for these rows because those
+two cells are schematics. For the five rows that the specification requires
+after extraction, the column Schematic gives the figure of the same benches
+on the integrator's schematic (`signoff sim ... --schematic`, same commit,
+without wire estimates, since the drawn leaves no longer carry them).
+
+| Row | Figure | Limit | Worst | Where | From | Schematic | Status |
+|---|---|---|---|---|---|---|---|
+| sndr_peak | Peak SNDR in 2 kHz | ≥ 62 dB | – | – | model | – | pending: the model is not built |
+| sndr_peak_stretch | Peak SNDR in 2 kHz (stretch) | ≥ 66 dB | – | – | model | – | pending: the model is not built |
+| model_agreement | Corrected mean, model against transistors | ≤ 0.003 FS | – | – | model, extracted | – | pending: the model is not built |
+| mean_typical | Corrected mean error at -0.5, 0, +0.5 FS | ≤ 0.003 FS | 6.30e-4 FS | tt, -0.5 FS | extracted | – | met |
+| mean_corners | Corrected mean error, every corner, no mismatch | ≤ 0.005 FS | 1.20e-3 FS | ff_hot, -0.5 FS | extracted | – | met |
+| power | Modulator power (vdd, references, ibias at vdd) | ≤ 40 uW | 14.4 uW | tt, 0 FS | extracted | – | met |
+| startup | Start-up until both common modes hold within 20 mV | ≤ 100 us | 20.3 us | ss_cold | extracted | – | met |
+| modulator_offset | Input-referred offset sigma, untrimmed (reported) | no limit | 2.68 mV | tt, 10 samples | extracted | – | reported |
+| ota_gain | OTA DC gain, integrating configuration, 0 and ±0.6 V | ≥ 60 dB | 73.8 dB | ss_cold | extracted | 73.8 dB | met |
+| ota_phase_margin | Differential loop phase margin, phase 2 | ≥ 60 deg | 79.1 deg | ff_hot | extracted | 79.9 deg | met |
+| cmfb_phase_margin | Common-mode loop phase margin, phase 2 | ≥ 60 deg | 88.5 deg | tt | extracted | 85.3 deg | met |
+| settle_sampling | Sampling step error at the end of phase 1 | ≤ 0.1 % | 4.2e-4 % | ss_cold | extracted | 1.1e-5 % | met |
+| settle_integration | Largest integration step error at the end of phase 2 | ≤ 0.1 % | 1.4e-3 % | ss_cold | extracted | 9.3e-3 % | met |
+| comparator_resolve | Decision time for 1 mV beyond the offset | ≤ 100 ns | 3.75 ns | ss_cold, 30 samples | schematic | – | met |
+| comparator_offset | Comparator offset sigma | ≤ 10 mV | 4.27 mV | tt, 30 samples | schematic | – | met |
+| comparator_energy | Energy per decision (stretch) | ≤ 300 fJ | 282 fJ | ff_hot, 30 samples | schematic | – | met |
+| decimator_bench | sinc2 bench: words that differ | 0 | – | – | logic | – | pending: the decimator is not built |
+| decimator_reset | Reset test: unknown outputs | 0 | – | – | logic | – | pending: the decimator is not built |
+| decimator_route | Violations after detailed routing | 0 | – | – | layout | – | pending: the decimator is not built |
+| decimator_setup_slack | Setup slack, slow and fast, 5% derate | ≥ 0 ns | – | – | layout | – | pending: the decimator is not built |
+| decimator_hold_slack | Hold slack, slow and fast, 5% derate | ≥ 0 ns | – | – | layout | – | pending: the decimator is not built |
+| decimator_power | Decimator power (reported) | no limit | – | – | layout | – | pending: the decimator is not built |
+| integrator_margin | Phase margin of the integrator alone, phase 2 | ≥ 60 deg | 79.1 deg | ff_hot | extracted | – | met |
+| hold_phase_margin | Differential loop phase margin, phase 1 (own row) | ≥ 60 deg | 75.8 deg | ss_cold | extracted | – | met |
+| hold_cmfb_phase_margin | Common-mode loop phase margin, phase 1 (own row) | ≥ 60 deg | 73.9 deg | ss_cold | extracted | – | met |
+| ota_gain_low_supply | OTA gain at ff, 1.62 V, 85 C (own row) | ≥ 60 dB | 64.6 dB | ff_hot at 1.62 V | extracted | – | met |
+| settle_low_supply | Integration step error at ff, 1.62 V, 85 C (own row) | ≤ 0.1 % | 3.6e-3 % | ff_hot at 1.62 V | extracted | – | met |
+| ota_gain_mismatch | OTA gain in every sample (own row) | ≥ 60 dB | 73.4 dB | ss_cold, 10 samples | extracted | – | met |
+| ota_phase_margin_mismatch | Differential margin, phase 2, every sample (own row) | ≥ 60 deg | 79.4 deg | tt, 10 samples | extracted | – | met |
+| cmfb_phase_margin_mismatch | Common-mode margin, phase 2, every sample (own row) | ≥ 60 deg | 88.5 deg | tt, 10 samples | extracted | – | met |
+| hold_phase_margin_mismatch | Differential margin, phase 1, every sample (own row) | ≥ 60 deg | 75.2 deg | ss_cold, 10 samples | extracted | – | met |
+| hold_cmfb_phase_margin_mismatch | Common-mode margin, phase 1, every sample (own row) | ≥ 60 deg | 71.6 deg | ss_cold, 10 samples | extracted | – | met |
+| settle_sampling_mismatch | Sampling error in every sample (own row) | ≤ 0.1 % | 4.6e-4 % | ss_cold, 10 samples | extracted | – | met |
+| settle_integration_mismatch | Integration error in every sample (own row) | ≤ 0.1 % | 0.014 % | ss_cold, 10 samples | extracted | – | met |
+| clock_nonoverlap | Non-overlap of the two phases (own row) | 3 to 20 ns | 6.45 ns | ff_hot | schematic | – | met |
+| clock_delay | Fall delay of p1d and p2d (own row) | ≥ 2 ns | 4.66 ns | ff_hot | schematic | – | met |
+| clock_nonoverlap_mismatch | Non-overlap in every sample (own row) | 3 to 20 ns | 6.39 ns | ff_hot, 10 samples | schematic | – | met |
+| clock_delay_mismatch | Fall delay in every sample (own row) | ≥ 2 ns | 4.50 ns | ff_hot, 10 samples | schematic | – | met |
+| bit_capture | Decisions missed by the load flip-flop (own row) | 0 | 0 | every corner and input | extracted | – | met |
+
+The mismatch rows on the loop bench also hold its check that the output
+common mode is within 5 mV of vcm in every sample. The drawn integrator passes
+DRC (the kit's KLayout deck and Magic's full rules) and LVS (141 devices and
+26 ports), and its extraction adds 997 fF of wiring capacitance on an area of
+14,593 um². Both planted faults are caught: the clock generator's short ramp
+by clock_nonoverlap and the layout's shared column by LVS.
 
 The items not built yet (the real-number model, the sinc2 decimator and its
-flow, the drawn integrator, the planted faults, the noise estimates, the runs
-at the crossings of the ranges and the datasheet) are listed with their
-reasons in `signoff/pending`, which CI prints.
+flow, the two faults that come with them, the noise estimates and the
+datasheet) are listed with their reasons in `signoff/pending`, which CI
+prints.
 
 ## 2 Set-up
 
-The project needs ngspice, the sky130A PDK under `$PDK_ROOT` and the
-sign-off tool `signoff`, which are on the design machine. Two commands set up and
-run everything from a clone:
+The project needs ngspice, Magic, the sky130A PDK under `$PDK_ROOT` and the
+sign-off tool `signoff`, which are on the design machine. These commands set
+up and run everything from a clone:
 
 ```
 bash .ci/run          # installs the Python packages into build/venv, then make test
+make layout           # draws the integrator into build/layout/angmod_integrator.gds
 make sim              # the whole modulator at typical, +0.5 FS: corrected mean, bit count, power
+make crossings        # short benches at the five crossings of the ranges (outside CI)
+make png              # doc/angmod_integrator_layout.png, with KLayout's Python module ($PYTHON_EXE)
 ```
 
-`make test` runs the pytest tests of the measurement code, then
-`signoff run` on every configuration in `signoff/`, then prints
+`make test` runs the pytest tests of the measurement code, draws the layout,
+runs `signoff run` on every configuration in `signoff/` (the modulator's, of
+kind models, and the drawn integrator's, of kind analog), then prints
 `signoff/pending`. `signoff` is the project's sign-off, and only its last line
 decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 item that failed is on the pending list.
@@ -101,8 +135,10 @@ The modulator's ports are listed below.
 
 ## 4 Blocks
 
-The cells are in `cells/`, one block a file. Only the leaf cells are listed in
-`signoff/angmod.toml`; the testbenches include the two levels above them.
+The cells are in `cells/`, one block a file. The integrator is the drawn cell:
+it is listed with its layout, and its leaves are listed without one so that
+LVS finds their subcircuits. The comparator and the clock generator stay
+schematics, and the testbenches include the modulator level.
 
 | Cell | Contents |
 |---|---|
@@ -113,7 +149,7 @@ The cells are in `cells/`, one block a file. Only the leaf cells are listed in
 | angmod_cmfb | switched-capacitor common-mode feedback |
 | angmod_clockgen | two-phase non-overlapping clock generator with delayed phases |
 | angmod_comparator | StrongARM latch and SR latch |
-| angmod_integrator | level: sampler, DAC, capacitors, OTA and CMFB, with split loop ports |
+| angmod_integrator | drawn: sampler, DAC, capacitors, OTA and CMFB, with split loop ports |
 | angmod_modulator | top level: integrator, clock generator and comparator |
 
 ## 5 Testbenches
@@ -133,9 +169,37 @@ against the decisions (capture_misses).
 | settling | sampling_error_pct, integration_error_pct, output extremes of the step |
 | comparator | offset_mv, resolve_ns, energy_fj, 30 samples |
 | clockgen | nonoverlap_ns, delay_ns, skew_ns, power_uw |
+| integrator_alone | the loop bench's figures on the integrator alone, loaded by the comparator's input stage as kit devices (its configuration reads phase_margin_deg) |
 
-## 6 Documents
+The loop benches share `bench/integrator_fixture.inc` (sources, frozen clock
+levels, DC paths and Tian's probes) and `bench/integrator_analysis.inc` (the
+analysis).
+
+## 6 Layout
+
+`layout/angmod_integrator.tcl` draws the integrator with `magic::gencell` and
+paints every wire itself. The four blocks sit left to right on one horizontal
+axis of symmetry, with the positive half above it: the sampler and DAC
+switches, the capacitor array, the OTA and the CMFB. The array holds the 16
+units as a 4 × 4 common-centroid pattern inside a ring of 20 dummy units tied
+to vss, with each side's Cs and Ci centred on the array's centre. The OTA's
+input pair is a common-centroid quad inside a ring of dummies, and its current
+sources are interleaved columns of identical units. The CMFB's sense and
+refresh capacitors are mirror pairs. The supply rails run above and below the
+blocks on metal3, and the clock bus runs below them. The summing nodes and the
+OTA inputs (sum_p and ota_p, sum_n and ota_n) end in labelled stubs facing each
+other across the gap between the array and the OTA, where the modulator level
+joins them.
+
+![Layout of the integrator](doc/angmod_integrator_layout.png)
+
+The picture is made by `layout/plot_layout.py` (`make png`) from the GDS of
+the same script.
+
+## 7 Documents
 
 - `doc/design_review.rst`: faults found in the plan, their fixes and the runs
   that cover them.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
+- `doc/crossings.rst`: the short benches at the five crossings of the ranges,
+  with the command that made them.
