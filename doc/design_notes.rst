@@ -344,9 +344,9 @@ log showed that Newton iteration, gmin stepping and source stepping had all
 failed and that ngspice had taken a transient operating point, which does not
 hold the bench's DC paths. The same deck converged directly with 1,000 Newton
 iterations in place of the default 100, so the fixture now sets
-``itl1=1000``. The extracted integrator's figures in CI are unchanged by it
-to the printed digits (integrator_loop at tt, ss_cold and ff_hot, and the
-20 mismatch samples).
+``itl1=1000``. In the CI runs before and after it, the worst figure of
+every row on the extracted integrator is the same to the printed digits, and
+the best hold-phase margin moved by 0.004 degrees.
 
 6. Layout
 =========

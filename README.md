@@ -29,8 +29,8 @@ simulates its extracted netlist.
 The table below gives every row of the specification and the project's own
 rows, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every
-figure comes from the CI run of commit COMMIT on 2026-12-23 (`bash .ci/run` in
-a fresh clone with an empty HOME, WALL s of wall time on 8 cores). The last
+figure comes from the CI run of commit 4121b42 on 2026-12-23 (`bash .ci/run` in
+a fresh clone with an empty HOME, 1374 s of wall time on 8 cores). The last
 lines were `SIGNOFF OPEN` for `signoff/angmod.toml` (27 of 34 spec items
 passed) and `SIGNOFF PASS` for `signoff/angmod_integrator.toml`, so every item
 that failed is on the pending list.
