@@ -4,7 +4,9 @@
 * One sequence of phase 2, phase 1 and phase 2 through the real clock
 * generator, sampler and DAC, with d held high. The first phase 2 only sets
 * the bottom plates to the references. Each step is read where its phase
-* opens and compared with the same step in a phase ten times longer.
+* opens and compared with the same step in a phase ten times longer. The
+* dither makes its step in phase 1, in the direction of the integration step
+* that follows, so the output reaches its furthest level.
 
 .include $ROOT/cells/angmod_integrator.spice
 
@@ -57,12 +59,17 @@ xint vdd 0 inp inn vcm refp refn ibias outp outn sum_p sum_n sum_p sum_n cmc cmc
 + p1 p1b p1d p1db p2 p2b p2d p2db angmod_integrator
 xcmp vdd 0 outp outn p1 dc dcb angmod_comparator
 xload clk dc 0 0 vdig vdig q sky130_fd_sc_hd__dfxtp_1
+xdither vdd 0 p1 sum_p sum_n angmod_dither
 
 .param cm_start = 0.7
 .ic v(outp)=0.9005 v(outn)=0.8995 v(sum_p)=0.9 v(sum_n)=0.9 v(cmc)={cm_start}
 .nodeset v(ibias)=0.7
 
-.save v(ibias) v(p1) v(p2) v(outp) v(outn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn)
+* Both counter stages start low, so the first late p1 raises linep and
+* steps the differential state down.
+.ic v(xdither.xfa.a_891_413#)=0 v(xdither.xfb.a_891_413#)=0
+
+.save v(ibias) v(p1) v(p2) v(outp) v(outn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn) v(xdither.linep)
 
 
 .control
@@ -71,6 +78,7 @@ let half = $&vdd_c/2
 let tstop = 10.5*$&period_c + 50n
 let results = vector(6)
 let extremes = vector(4)
+let dither = vector(2)
 let run = 0
 
 * Start the CMFB at its balance
@@ -113,6 +121,19 @@ while run lt 2
   meas tran m_topn0 find v(xint.topn) at=$&t_before
   meas tran m_start find v(outp) at=$&t_p1
   meas tran m_startn find v(outn) at=$&t_p1
+  meas tran t_line when v(xdither.linep)=$&half rise=1
+  if t_line lt t_before
+    echo "ERROR the dither did not step in phase 1"
+    quit 1
+  end
+  if t_line gt t_p1
+    echo "ERROR the dither did not step in phase 1"
+    quit 1
+  end
+  let t_hold = t_line - 2n
+  meas tran m_holdp find v(outp) at=$&t_hold
+  meas tran m_holdn find v(outn) at=$&t_hold
+  let dither[run] = (m_start - m_startn) - (m_holdp - m_holdn)
   let results[2*run]   = (m_botp - m_topp) - (m_botn - m_topn)
   let results[2*run+1] = (m_outp - m_outn) - (m_start - m_startn)
   if run = 1
@@ -143,6 +164,12 @@ echo "integration_error_pct = $&integration_error"
 let out_high = (extremes[0] + extremes[1] + abs(extremes[0] - extremes[1]))/2
 let out_low = (extremes[2] + extremes[3] - abs(extremes[2] - extremes[3]))/2
 echo "out_high_v = $&out_high"
+let dither_step = dither[1]
+let dither_error = 100*abs(dither[0] - dither[1])/abs(dither[1])
+let dither_delay = (t_line - t_before)*1e9
+echo "dither_step_v = $&dither_step"
+echo "dither_error_pct = $&dither_error"
+echo "dither_delay_ns = $&dither_delay"
 echo "out_low_v = $&out_low"
 rusage time
 .endc
