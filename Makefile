@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sim test pytest layout png signoff pending crossings clean
+.PHONY: all sim test pytest layout png signoff pending crossings decimator flow clean
 
 all: test
 
@@ -34,6 +34,14 @@ png: layout
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Decimator bench and reset test in Icarus
+decimator:
+	tb/run_decimator.sh
+
+# Decimator through the stock sky130hd flow, written to build/flow
+flow:
+	flow/run_flow.sh
 
 # Every configuration in signoff/, each whole
 signoff:

@@ -1,0 +1,117 @@
+//------------------------------------------------------------------------------
+// angmod_near_zero_tb.sv    Worst decimated word over a DC sweep
+//------------------------------------------------------------------------------
+// Usage: iverilog -g2012 -s angmod_near_zero_tb -o nz.vvp rtl/angmod_sinc2.sv
+//        model/angmod_model.sv tb/angmod_near_zero_tb.sv && vvp -n nz.vvp
+//        +params=FILE +seed=N [+words=N]
+
+`timescale 1ns / 1ps
+
+module angmod_near_zero_tb;
+
+  localparam real PERIOD = 976.5625;
+  localparam int  RATIO  = 256;
+  localparam real LSB    = 64.0;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  real         xin = 0.0;
+  logic        bit_line;
+  logic [16:0] word;
+  logic        valid;
+
+  always #(PERIOD / 2.0) clk = ~clk;
+
+  // Stimulus moves a quarter period after the rising edge, clear of both
+  // edges, because the model samples its input on the falling one.
+  task automatic next_cycle();
+    @(posedge clk);
+    #(PERIOD / 4.0);
+  endtask
+
+  angmod_model model (
+    .clk     (clk),
+    .xin     (xin),
+    .bit_out (bit_line)
+  );
+
+  angmod_sinc2 dut (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .bit_in (bit_line),
+    .word   (word),
+    .valid  (valid)
+  );
+
+  //---------------------------------------------------------------- word errors
+
+  int  words_per_input = 48;
+  int  words = 0;
+  real worst = -1.0;
+  real worst_input = 0.0;
+  real worst_word = 0.0;
+
+  always @(posedge clk)
+    if (rst_n && valid === 1'b1) begin
+      real error;
+      error = real'(word) - 32768.0 * (1.0 + xin);
+      if (error < 0.0)
+        error = -error;
+      if (error > worst) begin
+        worst       = error;
+        worst_input = xin;
+        worst_word  = real'(word);
+      end
+      words++;
+    end
+
+  // Each input restarts the decimator and runs until the given number of
+  // words, so every valid word has its whole window at that input.
+  task automatic run_level(real level);
+    int count_before;
+    next_cycle();
+    xin = level;
+    rst_n = 1'b0;
+    repeat (2) next_cycle();
+    rst_n = 1'b1;
+    count_before = words;
+    repeat ((words_per_input + 1) * RATIO + 2) next_cycle();
+    if (words - count_before != words_per_input) begin
+      $display("ERROR %0d words at xin = %f, %0d expected",
+               words - count_before, level, words_per_input);
+      $fatal(1);
+    end
+  endtask
+
+  //---------------------------------------------------------------- sweep
+
+  // Steps of 0.05 FS across the range, and of 2.5e-4 FS within 0.01 FS of
+  // zero, in rising order so that each input starts near the last one.
+  int inputs = 0;
+
+  initial begin
+    void'($value$plusargs("words=%d", words_per_input));
+
+    for (int j = -18; j <= -1; j++) begin
+      run_level(0.05 * j);
+      inputs++;
+    end
+    for (int k = -40; k <= 40; k++) begin
+      run_level(2.5e-4 * k);
+      inputs++;
+    end
+    for (int j = 1; j <= 18; j++) begin
+      run_level(0.05 * j);
+      inputs++;
+    end
+
+    $display("inputs = %0d", inputs);
+    $display("words = %0d", words);
+    $display("near_zero_counts = %0.1f", worst);
+    $display("near_zero_input = %0.5f", worst_input);
+    $display("near_zero_word = %0.0f", worst_word);
+    $display("near_zero_lsb = %0.3f", worst / LSB);
+    $finish;
+  end
+
+endmodule
