@@ -170,9 +170,11 @@ def noise_vectors(white, corner, pole, gain):
         device.format("x2") + ".id": load,
         device.format("x3"): switch,
         device.format("x3") + ".id": switch,
-        "onoise.rsource": 0.0 * frequency,
+        "onoise_rsource": switch,
+        "onoise_rsource_thermal": switch,
+        "onoise_rsource_1overf": 0.0 * frequency,
     }
-    total = np.sqrt(pair_thermal ** 2 + pair_flicker ** 2 + load ** 2 + switch ** 2)
+    total = np.sqrt(pair_thermal ** 2 + pair_flicker ** 2 + load ** 2 + 2 * switch ** 2)
     vectors["onoise_spectrum"] = total
     vectors["inoise_spectrum"] = total / gain
     return vectors
@@ -181,11 +183,11 @@ def noise_vectors(white, corner, pole, gain):
 def test_ota_noise_figures(tmp_path):
     white, corner, pole, gain = 100e-9, 2e3, 5e6, 2.0
     output = noise_vectors(white, corner, pole, gain)
-    summing = noise_vectors(white / 4, corner, pole, 1.0)
+    plates = noise_vectors(white / 4, corner, pole, 1.0)
     (tmp_path / "output.raw").write_text(raw_text(output), encoding="ascii")
-    (tmp_path / "summing.raw").write_text(raw_text(summing), encoding="ascii")
+    (tmp_path / "plates.raw").write_text(raw_text(plates), encoding="ascii")
     members, pair = ota_devices(NETLIST)
-    figures = ota_noise(read_raw(tmp_path / "output.raw"), read_raw(tmp_path / "summing.raw"),
+    figures = ota_noise(read_raw(tmp_path / "output.raw"), read_raw(tmp_path / "plates.raw"),
                         members, pair, 1 / 3)
 
     # pair and load thermal: 1.25 white^2 over pi/2 of the pole, plus the 1/f part

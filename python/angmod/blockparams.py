@@ -253,8 +253,8 @@ def ota_spectra(vectors, members, pair):
     """OTA thermal, flicker and input-pair power spectra of one .noise run.
 
     Each transistor's generators are summed in power. A vector with
-    generators of its own (name.id, name.1overf) is a device total, so only
-    the leaves are summed, and together they must give the total noise.
+    generators of its own is a device total, so only the leaves are summed,
+    and together they must give the total noise.
     """
     for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
         if name not in vectors:
@@ -263,8 +263,12 @@ def ota_spectra(vectors, members, pair):
     if frequency.size < 10 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasureError("noise frequency sweep is not increasing")
 
-    names = [name for name in vectors if name.startswith("onoise.")]
-    parents = {name.rsplit(".", 1)[0] for name in names}
+    # Transistors name their generators name.id, name.1overf and so on, and
+    # resistors name_thermal and name_1overf.
+    names = [name for name in vectors
+             if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"]
+    parents = {name.rsplit(".", 1)[0] for name in names if name.startswith("onoise.")}
+    parents |= {name.rsplit("_", 1)[0] for name in names if name.endswith(("_thermal", "_1overf"))}
     device_pattern = re.compile(r"^onoise\.m\.xint\.(x\d+)\.")
     thermal = np.zeros_like(frequency)
     flicker = np.zeros_like(frequency)
@@ -312,16 +316,16 @@ def ota_spectra(vectors, members, pair):
             "gain_squared": total / vectors["inoise_spectrum"] ** 2}
 
 
-def ota_noise(output, summing, members, pair, ratio):
-    """OTA noise figures from .noise at the outputs and at the summing nodes.
+def ota_noise(output, plates, members, pair, ratio):
+    """OTA noise figures from .noise at the outputs and at the top plates of Cs.
 
     When p2 opens, Cs leaves the summing node and takes with it the charge
-    Cs times the summing node's noise at that instant, while the rest of the
-    island's charge stays on Ci. The noise per sample at the differential
-    input is then the OTA's share of the differential summing-node noise,
-    integrated over the whole sweep (far past the loop's unity-gain
-    frequency):
-        noise_ota_v = sqrt(integral of S_ota,sum df).
+    Cs times its top plate's noise at that instant, while the rest of the
+    summing node's charge stays on Ci. The noise per sample at the
+    differential input is then the OTA's share of the differential top-plate
+    noise in phase 2, integrated over the whole sweep (far past the loop's
+    unity-gain frequency):
+        noise_ota_v = sqrt(integral of S_ota,top df).
     The output noise referred back through the signal gain Cs/Ci,
         sqrt(integral of S_ota,out df) / (Cs/Ci),
     is larger by about (Cs + Ci + Cp)/Cs and is printed beside it. The
@@ -329,12 +333,12 @@ def ota_noise(output, summing, members, pair, ratio):
     input through the noise gain, onoise/inoise of the output run.
     """
     at_output = ota_spectra(output, members, pair)
-    at_summing = ota_spectra(summing, members, pair)
+    at_plates = ota_spectra(plates, members, pair)
     frequency = at_output["frequency"]
     thermal_in = at_output["thermal"] / at_output["gain_squared"]
     floor = math.sqrt(float(np.interp(math.log(FLOOR_FREQ), np.log(frequency), thermal_in)))
     corner = log_crossing(frequency, at_output["flicker"], at_output["thermal"])
-    sampled = math.sqrt(at_summing["ota_power"])
+    sampled = math.sqrt(at_plates["ota_power"])
     return {
         "noise_ota_v": sampled,
         "est_noise_ota_inband_uv": sampled / math.sqrt(OSR) * 1e6,
@@ -499,9 +503,9 @@ save all
 noise v(outp,outn) vprp dec 20 {noise_start} {noise_stop} 1
 setplot previous
 write noise_output.raw
-noise v(sum_p,sum_n) vprp dec 20 {noise_start} {noise_stop} 1
+noise v(xint.topp,xint.topn) vprp dec 20 {noise_start} {noise_stop} 1
 setplot previous
-write noise_summing.raw
+write noise_plates.raw
 echo "noise_written = 1"
 
 * Sampler time constant in phase 1, at each input level
@@ -774,7 +778,7 @@ def measure(environ):
     figures["tau_sample_s"] = parse_figures(output, ["tau_sample_s"])["tau_sample_s"]
     figures["sampler_level_v"] = parse_figures(output, ["sampler_level_v"])["sampler_level_v"]
     parse_figures(output, ["noise_written"])
-    noise = ota_noise(read_raw(folder / "noise_output.raw"), read_raw(folder / "noise_summing.raw"),
+    noise = ota_noise(read_raw(folder / "noise_output.raw"), read_raw(folder / "noise_plates.raw"),
                       members, pair, ratio)
 
     # Largest integration step through the clock generator
