@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sim test pytest layout png signoff pending crossings clean
+.PHONY: all sim model test pytest layout png signoff pending crossings clean
 
 all: test
 
@@ -19,6 +19,11 @@ sim:
 	@grep -hE '^(corrected_mean|mean_error|ones|bits|power_uw) = ' \
 	  build/signoff/angmod.sim.modulator/spec/modulator/tt*/run.log \
 	  build/signoff/angmod.sim.modulator/spec/modulator/tt*/post.log
+
+# Loop model over the amplitude sweep with typical block parameters
+MODEL_PARAMS ?= tests/cases/model_typical.params
+model:
+	env PYTHONPATH=python $(PYTHON) -m angmod.model_bench --params $(MODEL_PARAMS) --out build/model
 
 # Drawn integrator, written to build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -37,12 +37,12 @@ module angmod_model (
 
   //---------------------------------------------------------------- loop state
 
-  real    state      = 0.0;   // differential OTA output (V), dither included
-  real    seen       = 0.0;   // what the comparator saw at the last decision (V)
-  real    bottom     = 0.0;   // differential bottom-plate voltage of Cs (V)
-  integer decision   = -1;
-  integer dither     = 1;
-  integer cycle      = 0;
+  real    state             = 0.0;   // differential OTA output (V), dither included
+  real    state_at_decision = 0.0;   // what the comparator saw at the last decision (V)
+  real    bottom            = 0.0;   // differential bottom-plate voltage of Cs (V)
+  integer decision          = -1;
+  integer dither            = 1;
+  integer cycle             = 0;
 
   real alpha = 1.0;
   real beta  = 1.0;
@@ -180,9 +180,9 @@ module angmod_model (
     real threshold;
     integer next_dither;
 
-    seen = state;
+    state_at_decision = state;
     threshold = offset_v - 0.5 * hysteresis_v * decision;
-    decision = (seen > threshold) ? 1 : -1;
+    decision = (state_at_decision > threshold) ? 1 : -1;
     bit_out <= (decision > 0);
 
     if (dither_period > 0.0) begin

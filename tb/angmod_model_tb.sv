@@ -73,7 +73,7 @@ module angmod_model_tb;
         if (mode == "sine")
           $fwrite(file, "%0d\n", bit_out);
         else
-          $fwrite(file, "%0d %.9e\n", bit_out, dut.seen);
+          $fwrite(file, "%0d %.9e\n", bit_out, dut.state_at_decision);
       end
     end
     $fclose(file);

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from angmod import model_bench, sndr
+from angmod.mean import corrected_mean
 
 CASES  = pathlib.Path(__file__).parent / "cases"
 POINTS = sndr.POINTS
@@ -197,6 +198,18 @@ def test_garbled_parameter_fails(tmp_path):
         model_bench.read_parameters(path)
 
 
+def test_parameters_without_dither_turn_it_off():
+    values = model_bench.read_parameters(CASES / "model_typical.params")
+    del values["dither_period"], values["dither_step_v"]
+    values["est_noise_ota_inband_uv"] = 18.0
+    model, others = model_bench.split_parameters(values)
+    assert model["dither_period"] == 0 and model["dither_step_v"] == 0
+    assert others == {"est_noise_ota_inband_uv": 18.0}
+    values["dither_period"] = 4
+    with pytest.raises(model_bench.BenchError, match="dither_step_v"):
+        model_bench.split_parameters(values)
+
+
 def test_missing_parameter_fails():
     values = model_bench.read_parameters(CASES / "model_typical.params")
     del values["slew_v_per_s"]
@@ -221,6 +234,20 @@ def test_ideal_model_matches_the_loop_equation(testbench):
     n = np.arange(-model_bench.SETTLE_CLOCKS, POINTS)
     reference = ideal_loop(amplitude * np.sin(2 * np.pi * 37.0 * n / POINTS))[-POINTS:]
     assert np.count_nonzero(bits != reference) == 0
+
+
+@pytest.mark.parametrize("name, tolerance", [("ideal", 1e-6), ("typical", 1e-3)])
+def test_dc_run_gives_the_corrected_mean(testbench, tmp_path, name, tolerance):
+    folder, image = testbench
+    values = model_bench.read_parameters(CASES / f"model_{name}.params")
+    values.update(dither_period=4, dither_step_v=0.026)
+    params = tmp_path / "model.params"
+    model_bench.write_parameters(params, values, "a test")
+    for level in (-0.37, 0.3):
+        bits, states = model_bench.dc_run(image, folder, str(params), level, 32, 128, 7)
+        mean = corrected_mean(bits, states[0], states[-1], 3.0, 0.9)
+        assert mean == pytest.approx(level, abs=tolerance)
+        assert abs(bits.mean() - level) > 2 * tolerance
 
 
 def test_unknown_model_parameter_fails(testbench, tmp_path):

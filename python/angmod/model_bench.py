@@ -34,6 +34,10 @@ PARAMETERS = (
 )
 OPTIONAL_PARAMETERS = ("kick_ratio",)
 
+# A circuit without a dither cell reports no dither, which the model takes as
+# off. The two names are still written and printed, so the run shows it.
+NO_DITHER = {"dither_period": 0.0, "dither_step_v": 0.0}
+
 # Sweep in dBFS, denser near the peak
 AMPLITUDES_DBFS = (-60.0, -50.0, -40.0, -30.0, -20.0, -12.0, -8.0, -6.0,
                    -5.0, -4.0, -3.0, -2.5, -2.0, -1.5, -1.0, -0.5)
@@ -76,6 +80,7 @@ def read_parameters(path):
 
 def split_parameters(values):
     """Model parameters, checked for completeness, and the other figures."""
+    values = {**NO_DITHER, **values} if not any(name in values for name in NO_DITHER) else values
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
         raise BenchError(f"parameters missing: {', '.join(missing)}")
@@ -93,7 +98,10 @@ def corner_parameters(environ):
         from angmod import blockparams
     except ImportError as error:
         raise BenchError(f"no block parameters for the corner ({error}); give --params") from error
-    return blockparams.block_parameters(environ)
+    try:
+        return blockparams.measure(environ)
+    except blockparams.MeasureError as error:
+        raise BenchError(f"block parameters: {error}") from error
 
 
 def write_parameters(path, model, source):
@@ -142,6 +150,19 @@ def sine_run(image, folder, params_path, dbfs, seed):
     bits, = sndr.read_bits(record, sndr.POINTS)
     os.remove(record)
     return bits
+
+
+def dc_run(image, folder, params_path, level, settle, count, seed):
+    """Bits d[settle] .. d[settle+count-1] and the count + 1 states at their decisions."""
+    name = f"dc_{level:+.6f}".replace("+", "p").replace("-", "m").replace(".", "_")
+    record = os.path.join(folder, name + ".txt")
+    run(["vvp", "-n", image, f"+params={params_path}", f"+seed={seed}", "+mode=dc",
+         f"+dc={level:.12g}", f"+settle={settle}", f"+record={count}", f"+out={record}"],
+        folder, name + ".log")
+    bits, states = sndr.read_bits(record, count + 1, columns=("bit", "state_v"))
+    if bits.size != count + 1:
+        raise BenchError(f"{record}: {bits.size} rows, {count + 1} expected")
+    return bits[:count], states
 
 
 #---------------------------------------------------------------- spectrum
@@ -216,8 +237,8 @@ def main(argv=None):
             amplitudes = tuple(float(text) for text in options.amplitudes.split(","))
         image = compile_testbench(folder, [MODEL, TESTBENCH], "model_tb")
         spectra, results = {}, []
-        for index, dbfs in enumerate(amplitudes):
-            bits = sine_run(image, folder, params_path, dbfs, FIRST_SEED + index)
+        for dbfs in amplitudes:
+            bits = sine_run(image, folder, params_path, dbfs, FIRST_SEED + round(-10 * dbfs))
             spectra[dbfs] = sndr.spectrum(bits)
             measurement = sndr.measure(spectra[dbfs], tone_bin=TONE_BIN)
             results.append(measurement.sndr_db)
