@@ -2,6 +2,8 @@
 // angmod_model.sv    Real-number model of the first-order loop
 //------------------------------------------------------------------------------
 
+`timescale 1ns / 1ps
+
 module angmod_model (
   input  logic clk,
   input  real  xin,

@@ -250,6 +250,31 @@ def test_dc_run_gives_the_corrected_mean(testbench, tmp_path, name, tolerance):
         assert abs(bits.mean() - level) > 2 * tolerance
 
 
+def run_with(testbench, tmp_path, dbfs, **changes):
+    folder, image = testbench
+    values = model_bench.read_parameters(CASES / "model_typical.params")
+    values.update(changes)
+    params = tmp_path / "model.params"
+    model_bench.write_parameters(params, values, "a test")
+    return sndr.sndr_db(model_bench.sine_run(image, folder, str(params), dbfs, 3), tone_bin=TONE)
+
+
+def test_model_noise_reads_its_snr(testbench, tmp_path):
+    # 20 mV a sample, averaged over OSR 256, against a -6 dBFS sine: the
+    # counted bins hold 119 of the band's 128.
+    sigma_in_band = 0.02 / math.sqrt(256) * math.sqrt(119 / 128)
+    amplitude = 0.9 * 10 ** (-6 / 20)
+    expected = 20 * math.log10(amplitude / math.sqrt(2) / sigma_in_band)
+    measured = run_with(testbench, tmp_path, -6.0, noise_ktc_v=0.02, noise_ota_v=0.0)
+    assert measured == pytest.approx(expected, abs=1.0)
+
+
+def test_slow_slewing_collapses_the_loop(testbench, tmp_path):
+    # 1.5 V/us leaves about 0.6 V of the largest kicked step unslewed.
+    assert run_with(testbench, tmp_path, -6.0) > 60
+    assert run_with(testbench, tmp_path, -6.0, slew_v_per_s=1.5e6) < 30
+
+
 def test_unknown_model_parameter_fails(testbench, tmp_path):
     folder, image = testbench
     path = tmp_path / "model.params"

@@ -44,7 +44,8 @@ AMPLITUDES_DBFS = (-60.0, -50.0, -40.0, -30.0, -20.0, -12.0, -8.0, -6.0,
 TONE_BIN        = 37
 SETTLE_CLOCKS   = 1024
 FIRST_SEED      = 101
-RUN_LIMIT_S     = 120
+RUN_LIMIT_S     = 120       # one sine run
+SWEEP_LIMIT_S   = 600       # the near-zero sweep
 SPECTRUM_FILE   = "model_spectrum.txt"
 
 
@@ -113,14 +114,14 @@ def write_parameters(path, model, source):
 
 #---------------------------------------------------------------- simulation
 
-def run(command, folder, log_name):
+def run(command, folder, log_name, limit_s=RUN_LIMIT_S):
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_LIMIT_S, check=False)
+                                timeout=limit_s, check=False)
     except FileNotFoundError as error:
         raise BenchError(f"cannot run {command[0]}: {error}") from error
     except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{command[0]} ran longer than {RUN_LIMIT_S} s") from error
+        raise BenchError(f"{command[0]} ran longer than {limit_s} s") from error
     with open(os.path.join(folder, log_name), "w", encoding="utf-8") as stream:
         stream.write(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr \
@@ -191,7 +192,8 @@ def near_zero(folder, params_path):
     if missing:
         raise BenchError(f"near-zero sweep not run: {', '.join(missing)} not in the tree")
     image = compile_testbench(folder, [MODEL, DECIMATOR, NEAR_ZERO], "near_zero")
-    output = run(["vvp", "-n", image, f"+params={params_path}"], folder, "near_zero.log")
+    output = run(["vvp", "-n", image, f"+params={params_path}", "+seed=1"], folder, "near_zero.log",
+                 SWEEP_LIMIT_S)
     lines = [line for line in output.splitlines() if line.startswith("near_zero_lsb = ")]
     if len(lines) != 1:
         raise BenchError("near-zero testbench printed no single near_zero_lsb line")
