@@ -59,7 +59,7 @@ xint vdd 0 inp inn vcm refp refn ibias outp outn sum_p sum_n sum_p sum_n cmc cmc
 + p1 p1b p1d p1db p2 p2b p2d p2db angmod_integrator
 xcmp vdd 0 outp outn p1 dc dcb angmod_comparator
 xload clk dc 0 0 vdig vdig q sky130_fd_sc_hd__dfxtp_1
-xdither vdd 0 p1 sum_p sum_n angmod_dither
+xdither vdd 0 p1 refp refn sum_p sum_n angmod_dither
 
 .param cm_start = 0.7
 .ic v(outp)=0.9005 v(outn)=0.8995 v(sum_p)=0.9 v(sum_n)=0.9 v(cmc)={cm_start}

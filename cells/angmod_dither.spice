@@ -3,11 +3,11 @@
 *-------------------------------------------------------------------------------
 * A Johnson counter divides the clock by 4 and drives a small capacitor onto
 * each summing node in antiphase, which steps the integrator state by about
-* 0.09 of a full step each way. The counter is clocked by a late copy of p1,
+* a tenth of a full step each way. The counter is clocked by a late copy of p1,
 * so every dither edge lands after the comparator has decided and after p2
 * has opened, while the summing node holds only Ci.
 
-.subckt angmod_dither vdd vss p1 sum_p sum_n
+.subckt angmod_dither vdd vss p1 refp refn sum_p sum_n
 
 *------------------------------------------------------------------ late p1
 
@@ -37,15 +37,22 @@ XFB     tick      linep     vss       vss       vdd       vdd       stage
 XFI     stage     vss       vss       vdd       vdd       next
 +       sky130_fd_sc_hd__inv_1
 
+*---------------------------------------------------------------- line drivers
+
+* Each line swings between refn and refp, so the dither charge follows the
+* reference and not the supply. The flip-flop's full-swing outputs turn each
+* side fully off: the PMOS source is at most 1.35 V and the NMOS source 0.45 V.
+XMLPN   shiftp    linen     refn      vss sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 10 fF load
+XMLPP   shiftp    linen     refp      vdd sky130_fd_pr__pfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 10 fF load
+XMLNN   shiftn    linep     refn      vss sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 10 fF load
+XMLNP   shiftn    linep     refp      vdd sky130_fd_pr__pfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 10 fF load
+
 *------------------------------------------------------------ dither capacitors
 
-* 5.2 fF a side, from the two smallest fringe capacitors, below the 9.5 fF
-* of the smallest MIM unit. The state steps by 2·Cd·vdd/Ci at each edge,
-* about 0.08 of a full step each way at 1.62 V and 0.1 at 1.98 V, which keeps
-* the output within the OTA's ±0.6 V at 0.9 FS.
-XCP     linep     sum_p     vss       sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield $ 4.4 fF
-XCPT    linep     sum_p     vss       sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield $ 0.8 fF trim
-XCN     linen     sum_n     vss       sky130_fd_pr__cap_vpp_02p4x04p6_m1m2_noshield $ 4.4 fF
-XCNT    linen     sum_n     vss       sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield $ 0.8 fF trim
+* One MIM plate a side, so Cd tracks Ci over the capacitor corners. At
+* 2.35 um square (12.8 fF) the state steps by 0.08 to 0.1 of a full step each
+* way (the least at ff_hot), and the output stays within ±0.63 V at 0.9 FS.
+XCDP    sum_p     shiftp    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+XCDN    sum_n     shiftn    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 
 .ends angmod_dither

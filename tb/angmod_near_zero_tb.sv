@@ -43,6 +43,17 @@ module angmod_near_zero_tb;
     .valid  (valid)
   );
 
+  //---------------------------------------------------------------- state range
+
+  // The comparator's input at each decision, dither included, against the
+  // levels at which the loop testbench reads the OTA's gain
+  real state_peak = 0.0;
+
+  always @(posedge clk)
+    #1 if ((model.state_at_decision > state_peak) || (-model.state_at_decision > state_peak))
+      state_peak = (model.state_at_decision > 0.0) ? model.state_at_decision
+                                                   : -model.state_at_decision;
+
   //---------------------------------------------------------------- word errors
 
   int  words_per_input = 48;
@@ -111,6 +122,7 @@ module angmod_near_zero_tb;
     $display("near_zero_input = %0.5f", worst_input);
     $display("near_zero_word = %0.0f", worst_word);
     $display("near_zero_lsb = %0.3f", worst / LSB);
+    $display("state_peak_v = %0.4f", state_peak);
     $finish;
   end
 

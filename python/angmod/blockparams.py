@@ -29,6 +29,7 @@ VREF         = 0.9             # V, differential
 UNIT_CAP     = 50e-15          # F, one cap_mim_m3_1 unit of angmod_caps
 CS_UNITS     = 2
 CI_UNITS     = 6
+DITHER_PERIOD = 4              # clocks, the two-stage Johnson counter of angmod_dither
 BOLTZMANN    = 1.380649e-23    # J/K
 
 #------------------------------------------------------------- Search settings
@@ -578,6 +579,31 @@ echo "t_p1_fall = $&t_p1_fall"
 echo "t_p2_rise = $&t_p2_rise"
 echo "t_p2_fall = $&t_p2_fall2"
 wrdata step.txt v(outp) v(outn)
+
+* Dither step in phase 1, read against the state held when p2 opened, because
+* its edge lands while the output still recovers from the change of phase.
+* The step is read whether or not the line moved, so a counter that stops
+* gives a step near zero.
+let t_line = -1
+meas tran t_line when v(xdither.linep)=$&half rise=1
+let dither_edge = (t_line gt t_p1_rise) & (t_line lt t_p1_fall)
+echo "dither_edge = $&dither_edge"
+let t_hold = t_p2_fall1 - 2n
+let m_holdp = -1
+let m_holdn = -1
+let m_endp = -1
+let m_endn = -1
+meas tran m_holdp find v(outp) at=$&t_hold
+meas tran m_holdn find v(outn) at=$&t_hold
+meas tran m_endp find v(outp) at=$&t_p1_fall
+meas tran m_endn find v(outn) at=$&t_p1_fall
+let found = (m_holdp gt 0) & (m_holdn gt 0) & (m_endp gt 0) & (m_endn gt 0)
+if found = 0
+  echo "ERROR the output was not read around the dither step"
+  quit 1
+end
+let dither_step = abs((m_endp - m_endn) - (m_holdp - m_holdn))/2
+echo "dither_step_v = $&dither_step"
 quit 0
 """
 
@@ -787,6 +813,10 @@ def measure(environ):
     output, figures["cpu_step_s"] = run_ngspice(text, "step", folder)
     edges = parse_figures(output, ["t_p1_rise", "t_p1_fall", "t_p2_rise", "t_p2_fall"])
     figures["phase_s"] = edges["t_p2_fall"] - edges["t_p2_rise"]
+    dither = parse_figures(output, ["dither_step_v", "dither_edge"])
+    figures["dither_step_v"] = dither["dither_step_v"]
+    figures["dither_edge"] = dither["dither_edge"]
+    figures["dither_period"] = DITHER_PERIOD
     figures["sample_s"] = edges["t_p1_fall"] - edges["t_p1_rise"]
     time, (outp, outn) = read_columns(folder / "step.txt", 2)
     # The fit stops short of the p2 edge, whose start already moves the output.

@@ -194,10 +194,13 @@ def near_zero(folder, params_path):
     image = compile_testbench(folder, [MODEL, DECIMATOR, NEAR_ZERO], "near_zero")
     output = run(["vvp", "-n", image, f"+params={params_path}", "+seed=1"], folder, "near_zero.log",
                  SWEEP_LIMIT_S)
-    lines = [line for line in output.splitlines() if line.startswith("near_zero_lsb = ")]
-    if len(lines) != 1:
-        raise BenchError("near-zero testbench printed no single near_zero_lsb line")
-    return lines[0]
+    found = []
+    for name in ("near_zero_lsb", "near_zero_input", "state_peak_v"):
+        lines = [line for line in output.splitlines() if line.startswith(f"{name} = ")]
+        if len(lines) != 1:
+            raise BenchError(f"near-zero testbench printed no single {name} line")
+        found.append(lines[0])
+    return "\n".join(found)
 
 
 #---------------------------------------------------------------- main
