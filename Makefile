@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all sim model test pytest layout png signoff pending crossings decimator flow clean
+.PHONY: all sim model test pytest layout png plots signoff pending crossings decimator flow clean
 
 all: test
 
@@ -32,6 +32,14 @@ layout:
 	rm -f build/layout/*.mag build/layout/*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/angmod_integrator.tcl > magic.log 2>&1
 	@test -s build/layout/angmod_integrator.gds || { cat build/layout/magic.log; echo "ERROR no GDS written"; exit 1; }
+
+# Datasheet curves from the last whole run (make test), with matplotlib in an
+# environment of its own; RUN names that run on every plot
+RUN ?= the last run of make test
+plots:
+	python3 -m venv build/plotvenv
+	build/plotvenv/bin/python -m pip install -q --disable-pip-version-check -r requirements-plots.txt
+	env PYTHONPATH=python build/plotvenv/bin/python -m angmod.plots build/signoff/angmod "$(RUN)" doc
 
 # Picture of the layout for the datasheet
 png: layout

@@ -123,11 +123,11 @@ foreach state 0 1
 end
 
 * DC gain at the edges of the designed swing, phase 2
-* The dither widens the loop's ±0.6 V to ±0.64 V at 0.9 FS.
+* The dither widens the loop's ±0.6 V to ±0.63 V at 0.9 FS.
 alterparam ph2 = 1
 alterparam icmac = 0
 alterparam vdm = 1
-foreach level 0.6 -0.6 0.64 -0.64
+foreach level 0.6 -0.6 0.63 -0.63
   alterparam vdiff = $level
   reset
   let cmerr = 1

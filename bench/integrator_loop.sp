@@ -17,7 +17,7 @@ integrator_loop.sp
 xcmp vdd 0 outp outn p1 dq dqb angmod_comparator
 
 * The dither's capacitors load the summing nodes, its clock held with p1
-xdither vdd 0 p1 refp refn sum_p sum_n angmod_dither
+xdither vdd 0 p1 p2 refp refn sum_p sum_n angmod_dither
 
 .save v(outp) v(outn) v(sum_p) v(sum_n) v(ota_p) v(ota_n) v(cmfb) v(cmc) v(vcm)
 + i(vprp) i(vprn) i(vprc)

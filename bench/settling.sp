@@ -59,15 +59,16 @@ xint vdd 0 inp inn vcm refp refn ibias outp outn sum_p sum_n sum_p sum_n cmc cmc
 + p1 p1b p1d p1db p2 p2b p2d p2db angmod_integrator
 xcmp vdd 0 outp outn p1 dc dcb angmod_comparator
 xload clk dc 0 0 vdig vdig q sky130_fd_sc_hd__dfxtp_1
-xdither vdd 0 p1 refp refn sum_p sum_n angmod_dither
+xdither vdd 0 p1 p2 refp refn sum_p sum_n angmod_dither
 
 .param cm_start = 0.7
 .ic v(outp)=0.9005 v(outn)=0.8995 v(sum_p)=0.9 v(sum_n)=0.9 v(cmc)={cm_start}
 .nodeset v(ibias)=0.7
 
-* Both counter stages start low, so the first late p1 raises linep and
-* steps the differential state down.
-.ic v(xdither.xfa.a_891_413#)=0 v(xdither.xfb.a_891_413#)=0
+* Both counter stages start low, so linep rises in the first phase 1 and
+* steps the differential state down. Both high gives the opposite edge.
+.param dither_start = 0
+.ic v(xdither.xlas.a_560_47#)={dither_start*vdd} v(xdither.xlbs.a_560_47#)={dither_start*vdd}
 
 .save v(ibias) v(p1) v(p2) v(outp) v(outn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn) v(xdither.linep)
 
@@ -167,7 +168,7 @@ echo "out_high_v = $&out_high"
 let dither_step = dither[1]
 let dither_error = 100*abs(dither[0] - dither[1])/abs(dither[1])
 let dither_delay = (t_line - t_before)*1e9
-echo "dither_step_v = $&dither_step"
+echo "dither_change_v = $&dither_step"
 echo "dither_error_pct = $&dither_error"
 echo "dither_delay_ns = $&dither_delay"
 echo "out_low_v = $&out_low"

@@ -1,41 +1,44 @@
 *-------------------------------------------------------------------------------
 * angmod_dither.spice    Square-wave dither into the summing nodes
 *-------------------------------------------------------------------------------
-* A Johnson counter divides the clock by 4 and drives a small capacitor onto
-* each summing node in antiphase, which steps the integrator state by about
-* a tenth of a full step each way. The counter is clocked by a late copy of p1,
-* so every dither edge lands after the comparator has decided and after p2
-* has opened, while the summing node holds only Ci.
+* A Johnson counter of latches on the two clock phases divides the clock by
+* 4 and drives a small capacitor onto each summing node in antiphase, which
+* steps the integrator state by about 0.09 of a full step each way. The
+* counter moves as p1 rises, and a slow inverter delays the line by tens of
+* nanoseconds, so every dither edge lands after the comparator has decided
+* and after p2 has opened, while the summing node holds only Ci.
 
-.subckt angmod_dither vdd vss p1 refp refn sum_p sum_n
-
-*------------------------------------------------------------------ late p1
-
-* Input buffer, so that the long ramp gate does not load p1
-XMIN    p1n       p1        vss       vss sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMIP    p1n       p1        vdd       vdd sky130_fd_pr__pfet_01v8  W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice NMOS
-
-* Ramp
-XMRP    ramp      p1n       vdd       vdd sky130_fd_pr__pfet_01v8  W=0.42 L=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, sets the delay
-XMRN    ramp      p1n       vss       vss sky130_fd_pr__nfet_01v8  W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast reset when p1 falls
-XMRC    vss       ramp      vss       vss sky130_fd_pr__nfet_01v8  W=4    L=2    ad=1.16   as=1.16   pd=8.58 ps=8.58 $ ramp capacitor, about 70 fF
-
-* Restore
-XMSN    late      ramp      vss       vss sky130_fd_pr__nfet_01v8  W=0.42 L=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel limits crowbar
-XMSP    late      ramp      vdd       vdd sky130_fd_pr__pfet_01v8  W=0.42 L=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel limits crowbar
-XMTN    tick      late      vss       vss sky130_fd_pr__nfet_01v8  W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two flip-flop clocks
-XMTP    tick      late      vdd       vdd sky130_fd_pr__pfet_01v8  W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice NMOS
+.subckt angmod_dither vdd vss p1 p2 refp refn sum_p sum_n
 
 *------------------------------------------------------------ Johnson counter
 
-* Every state of a two-stage Johnson counter lies on its one cycle of four,
-* so it needs no reset.
-XFA     tick      next      vss       vss       vdd       vdd       linep     linen
-+       sky130_fd_sc_hd__dfxbp_1
-XFB     tick      linep     vss       vss       vdd       vdd       stage
-+       sky130_fd_sc_hd__dfxtp_1
-XFI     stage     vss       vss       vdd       vdd       next
+* Masters open in phase 2 and slaves in phase 1, so the phases' non-overlap
+* keeps every stage from taking a value that changes at the same edge. Flip-
+* flops on one late clock skipped states in the modulator. Every state of the
+* pair lies on its one cycle of four, so it needs no reset.
+XLAM    next      p2        vss       vss       vdd       vdd       firstm
++       sky130_fd_sc_hd__dlxtp_1
+XLAS    firstm    p1        vss       vss       vdd       vdd       first
++       sky130_fd_sc_hd__dlxtp_1
+XLBM    first     p2        vss       vss       vdd       vdd       secondm
++       sky130_fd_sc_hd__dlxtp_1
+XLBS    secondm   p1        vss       vss       vdd       vdd       second
++       sky130_fd_sc_hd__dlxtp_1
+XLI     second    vss       vss       vdd       vdd       next
 +       sky130_fd_sc_hd__inv_1
+
+*------------------------------------------------------------ line delay
+
+* Ramp, slow both ways
+XMRN    ramp      first     vss       vss sky130_fd_pr__nfet_01v8  W=0.42 L=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down, sets the delay
+XMRP    ramp      first     vdd       vdd sky130_fd_pr__pfet_01v8  W=0.42 L=6    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, about as slow
+XMRC    vss       ramp      vss       vss sky130_fd_pr__nfet_01v8  W=4    L=2    ad=1.16   as=1.16   pd=8.58 ps=8.58 $ ramp capacitor, about 70 fF
+
+* Restore
+XMSN    linep     ramp      vss       vss sky130_fd_pr__nfet_01v8  W=0.42 L=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel limits crowbar
+XMSP    linep     ramp      vdd       vdd sky130_fd_pr__pfet_01v8  W=0.42 L=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel limits crowbar
+XMTN    linen     linep     vss       vss sky130_fd_pr__nfet_01v8  W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMTP    linen     linep     vdd       vdd sky130_fd_pr__pfet_01v8  W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice NMOS
 
 *---------------------------------------------------------------- line drivers
 
@@ -49,10 +52,11 @@ XMLNP   shiftn    linep     refp      vdd sky130_fd_pr__pfet_01v8  W=0.42 L=0.15
 
 *------------------------------------------------------------ dither capacitors
 
-* One MIM plate a side, so Cd tracks Ci over the capacitor corners. At
-* 2.35 um square (12.8 fF) the state steps by 0.08 to 0.1 of a full step each
-* way (the least at ff_hot), and the output stays within ±0.63 V at 0.9 FS.
-XCDP    sum_p     shiftp    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-XCDN    sum_n     shiftn    sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
+* One MIM plate a side, so Cd tracks Ci over the capacitor corners, at the
+* generator's smallest size (2 um square, 9.5 fF). The state steps by about
+* 0.09 of a full step each way, and the output stays within ±0.63 V at
+* 0.9 FS.
+XCDP    sum_p     shiftp    sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCDN    sum_n     shiftn    sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .ends angmod_dither

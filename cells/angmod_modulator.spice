@@ -15,6 +15,6 @@ xintegrator vdd vss inp inn vcm refp refn ibias outp outn
 
 xcomparator vdd vss outp outn p1 bit db angmod_comparator
 
-xdither vdd vss p1 refp refn sum_p sum_n angmod_dither
+xdither vdd vss p1 p2 refp refn sum_p sum_n angmod_dither
 
 .ends angmod_modulator

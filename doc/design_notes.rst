@@ -431,3 +431,86 @@ CMFB onto the column of outp. The two metal3 segments then shared a column
 but not a span of height, so nothing was shorted and LVS still matched,
 which the faults check reported. The fault now moves outn onto the ibias
 column, whose span covers it, and LVS catches the short.
+
+7. Dither and words near 0 FS
+=============================
+
+7.1 Idle patterns near 0 FS
+---------------------------
+
+The first near-zero sweep of the model and the RTL decimator
+(tb/angmod_near_zero_tb.sv, 117 DC inputs, 48 words each) read a worst word
+of 1.84 LSB at 10 bits on the ideal loop and 1.65 LSB with the budget
+parameters of tests/cases/model_typical.params, both at ±0.00025 FS. A
+first-order loop with an input near 0 FS alternates its bits and inserts a
+pair of equal bits every few thousand clocks, and a sinc2 window centred on
+the pair is off by up to 1/256 FS. The fix is the square-wave dither of the
+cell angmod_dither, a capacitor from a dither line to each summing node. Its
+period is 4 clocks, from a two-stage Johnson counter of kit latches, so
+sinc2 by 256 nulls it and every mean bench holds whole periods of it.
+
+The state-referred form was chosen over a switched capacitor beside Cs on an
+ideal-loop sweep in Python (not kept in the project), because it worked at
+every period from 4 to 64 clocks with 0.07 to 0.13 of a full step (worst
+words of 51 to 61 counts of 65536, against 64 for 1 LSB), while the
+input-referred form needed periods of 32 clocks or more. Each dither edge
+lands 24 to 59 ns after p1 rises (section 7.4), after the comparator has
+decided and after p2 has opened, while the summing node holds only Ci.
+
+7.2 Dither size and how it is read
+----------------------------------
+
+The first dither capacitors were the kit's fringe capacitors (5.2 fF a side,
+driven rail to rail). Their value moves by ±30% with the capacitor corner,
+against less for Ci's MIM array, so they were replaced by one MIM plate a
+side, which tracks Ci, driven by inverters that swing between refn and refp,
+so the charge follows the reference and not the supply.
+
+The block bench first read the dither step over phase 1, from the state held
+when p2 opened to the end of the phase. With the dither stopped (the planted
+counter fault) that reading still gave 6.5 mV at tt: the differential output
+moves by 11 to 16 mV over phase 1 as the switches change phase, and the
+earlier readings of 0.020 to 0.025 V for a 12.8 fF plate were off by that
+much. The bench now runs the step twice with the counter started in
+opposite states, so that the dither edges have opposite signs, and takes a
+quarter of the difference. For the 12.8 fF plate this gave 0.0345 V at
+ff_hot, 0.0360 V at tt and 0.0375 V at ss_cold, which is 0.90 to 0.98 of
+Cd·Vref/Ci, and 0.12 of a full step, more than needed. The plate is now the
+generator's smallest, 2 um square (9.5 fF): 0.0251, 0.0266 and 0.0280 V.
+With these parameters of each corner the model's near-zero sweep reads 0.89
+(ff_hot), 0.86 (tt) and 0.94 LSB (ss_cold, at -0.5 FS), and the largest
+comparator input over the sweep is 0.620 to 0.626 V (the block benches
+through ``signoff sim`` in a development configuration, then the near-zero
+testbench on their parameters).
+
+7.3 Output range with the dither
+--------------------------------
+
+The dither widens the comparator's input by up to 2δ, past the ±0.6 V at
+which the loop bench read the OTA's gain. The loop bench now also reads the
+gain at ±0.63 V, where it is 61.3 dB at ff, 1.62 V and 85 C
+(``signoff sim signoff/angmod.toml integrator_loop --corner ff_hot --at
+vdd=1.62``), and the row state_range holds the model's largest state to
+0.63 V at every corner. ±0.64 V read 60.2 dB and ±0.65 V 59.0 dB there, so a
+larger dither would cost the gain row at low supply.
+
+7.4 Counter that skipped in the modulator
+-----------------------------------------
+
+The first CI run with the dither missed model_agreement at ss_cold
+(0.0036 and 0.0038 FS at -0.5 and +0.5 FS), and the modulator's corrected
+mean there had moved from below 1.2e-3 to 2.0e-3 FS. The states at the start
+and end of the count differed by one whole dither step, and a waveform of the
+modulator at ss_cold showed linep high for one, two or three clocks instead
+of two. That counter was two kit flip-flops (dfxbp and dfxtp) on one tick,
+taken from a copy of p1 delayed by a ramp, and the second stage sometimes
+took the first stage's new output at the same tick. A clock buffer and a
+delay cell on the second stage's input fixed it at a 1 ns print step but not
+at the mean benches' 10 ns, and a ripple divider of two toggling dfxbp cells
+divided by 2 instead of 4 even in a deck of its own. The counter is now four
+kit latches (dlxtp), masters open in phase 2 and slaves in phase 1, so the
+phases' non-overlap keeps every stage from taking a value that changes at
+the same edge. The counter moves as p1 rises, and a slow inverter delays the
+line, by 32 to 40 ns on its rising edge and 24 to 59 ns on its falling edge
+(ff_hot to ss_cold). In the modulator deck at the 10 ns print step linep
+then rises every fourth clock for 40 clocks at tt, ss_cold and ff_hot.

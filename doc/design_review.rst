@@ -151,9 +151,9 @@ The first cut was read cell by cell and bench by bench, one modulator waveform
 was read at tt and +0.5 FS, and its short benches were run at crossings of the
 specification's ranges. The changed plan (dither, first valid word and the
 drawn integrator) was then reviewed again. The table below lists the findings
-that this step of the design covers, with their fixes and the runs that cover
-them. The dither findings T2 to T4 belong to the dither and are taken up with
-it. Every run named here is the CI run given in the README's results table
+that the design covers, with their fixes and the runs that cover them. The
+dither findings T2 to T4 were taken up with the dither, the model and the
+decimator. Every run named here is the CI run given in the README's results table
 unless the entry says otherwise.
 
 .. list-table::
@@ -230,3 +230,41 @@ unless the entry says otherwise.
        clock_nonoverlap at every corner). The layout fault is in the layout
        script (the outn jog takes the ibias column, caught by LVS).
      - the faults check of both configurations
+   * - T2
+     - A dither edge on a capacitor to the summing node that lands while p2
+       still joins Cs leaves about half of its charge on Cs, which phase 1
+       resets, so the dither works at half its size and can leave a net
+       charge of up to 0.024 FS a period.
+     - high
+     - The dither counter moves as p1 rises and a slow inverter delays the
+       line by 24 to 59 ns, so every edge lands inside phase 1, after the
+       comparator has decided and after p2 has opened (design notes,
+       sections 7.1 and 7.4).
+     - the settling bench, which runs the dither with an edge in phase 1 and
+       fails unless the line moves inside it (dither_delay_ns,
+       dither_change_v, dither_error_pct); the mean rows and
+       model_agreement, with the dither in every modulator run
+   * - T3
+     - A state-referred dither widens the integrator's swing by 2δ, past the
+       ±0.6 V at which the loop bench read the OTA's gain, and the two forms
+       of dither behave differently on an ideal loop.
+     - medium
+     - The form (state-referred), period (4 clocks) and size (one 9.5 fF MIM
+       plate a side on a line that swings between the references, about
+       0.09 of a full step) were chosen on the model's near-zero sweep
+       (design notes, sections 7.1 to 7.3). The loop bench reads the gain at
+       ±0.63 V too, and the model's largest state is held to 0.63 V.
+     - rows near_zero_words and state_range (model and RTL decimator, every
+       corner); ota_gain and ota_gain_low_supply at ±0.63 V
+   * - T4
+     - The transistor benches had no way to run the dither, and a bench
+       source in its place would hide T2. The divider adds transistors to
+       every long run.
+     - medium
+     - angmod_dither is a leaf of the modulator (four kit latches, an
+       inverter, a delay stage and two line drivers, in all 85 MOS devices
+       and two MIM plates), joined at the summing nodes outside the drawn
+       integrator, so every transistor bench that holds the modulator runs
+       it.
+     - the modulator, offset, start-up and agreement benches; the CI wall
+       time in the README

@@ -580,21 +580,24 @@ echo "t_p2_rise = $&t_p2_rise"
 echo "t_p2_fall = $&t_p2_fall2"
 wrdata step.txt v(outp) v(outn)
 
-* Dither step in phase 1, read against the state held when p2 opened, because
-* its edge lands while the output still recovers from the change of phase.
-* The step is read whether or not the line moved, so a counter that stops
-* gives a step near zero.
-let t_line = -1
-meas tran t_line when v(xdither.linep)=$&half rise=1
-let dither_edge = (t_line gt t_p1_rise) & (t_line lt t_p1_fall)
+* Dither step in phase 1
+* The output also moves in phase 1 without the dither, by some millivolts,
+* as the switches change phase. The step is therefore read as the change over
+* phase 1 in a second run whose counter starts in the opposite state, so its
+* edge has the other sign, taken from the first. The difference is four steps.
+* A counter that does not move gives a step near zero.
+let line_low = -1
+let line_high = -1
+meas tran line_low min v(xdither.linep) from=$&t_p1_rise to=$&t_p1_fall
+meas tran line_high max v(xdither.linep) from=$&t_p1_rise to=$&t_p1_fall
+let dither_edge = (line_high - line_low) gt $&half
 echo "dither_edge = $&dither_edge"
-let t_hold = t_p2_fall1 - 2n
 let m_holdp = -1
 let m_holdn = -1
 let m_endp = -1
 let m_endn = -1
-meas tran m_holdp find v(outp) at=$&t_hold
-meas tran m_holdn find v(outn) at=$&t_hold
+meas tran m_holdp find v(outp) at=$&t_p2_fall1
+meas tran m_holdn find v(outn) at=$&t_p2_fall1
 meas tran m_endp find v(outp) at=$&t_p1_fall
 meas tran m_endn find v(outn) at=$&t_p1_fall
 let found = (m_holdp gt 0) & (m_holdn gt 0) & (m_endp gt 0) & (m_endn gt 0)
@@ -602,8 +605,31 @@ if found = 0
   echo "ERROR the output was not read around the dither step"
   quit 1
 end
-let dither_step = abs((m_endp - m_endn) - (m_holdp - m_holdn))/2
+let change = (m_endp - m_endn) - (m_holdp - m_holdn)
+set change_first = "$&change"
+
+* Opposite edge
+alterparam dither_start = 1
+reset
+tran 1n $&tstop
+let m_holdp = -1
+let m_holdn = -1
+let m_endp = -1
+let m_endn = -1
+meas tran m_holdp find v(outp) at=$&t_p2_fall1
+meas tran m_holdn find v(outn) at=$&t_p2_fall1
+meas tran m_endp find v(outp) at=$&t_p1_fall
+meas tran m_endn find v(outn) at=$&t_p1_fall
+let found = (m_holdp gt 0) & (m_holdn gt 0) & (m_endp gt 0) & (m_endn gt 0)
+if found = 0
+  echo "ERROR the output was not read around the dither step"
+  quit 1
+end
+let change = (m_endp - m_endn) - (m_holdp - m_holdn)
+let dither_step = abs(change - $change_first)/4
+let phase_drift = (change + $change_first)/2
 echo "dither_step_v = $&dither_step"
+echo "hold_drift_v = $&phase_drift"
 quit 0
 """
 
@@ -813,9 +839,10 @@ def measure(environ):
     output, figures["cpu_step_s"] = run_ngspice(text, "step", folder)
     edges = parse_figures(output, ["t_p1_rise", "t_p1_fall", "t_p2_rise", "t_p2_fall"])
     figures["phase_s"] = edges["t_p2_fall"] - edges["t_p2_rise"]
-    dither = parse_figures(output, ["dither_step_v", "dither_edge"])
+    dither = parse_figures(output, ["dither_step_v", "dither_edge", "hold_drift_v"])
     figures["dither_step_v"] = dither["dither_step_v"]
     figures["dither_edge"] = dither["dither_edge"]
+    figures["hold_drift_v"] = dither["hold_drift_v"]
     figures["dither_period"] = DITHER_PERIOD
     figures["sample_s"] = edges["t_p1_fall"] - edges["t_p1_rise"]
     time, (outp, outn) = read_columns(folder / "step.txt", 2)
