@@ -69,7 +69,7 @@ signoff:
 CROSSINGS := ff_low_hot,ss_high_cold,ff_low_cold,ss_lowrc_low_cold,ff_highrc_high_hot
 crossings: layout
 	@mkdir -p build
-	$(SIGNOFF) sim corners/crossings.toml comparator integrator_loop settling clockgen startup \
+	$(SIGNOFF) sim corners/crossings.toml comparator integrator_loop settling clockgen startup model \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings $(JOBS) | tee build/crossings.log
 
 pending:

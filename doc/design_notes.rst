@@ -514,3 +514,17 @@ the same edge. The counter moves as p1 rises, and a slow inverter delays the
 line, by 32 to 40 ns on its rising edge and 24 to 59 ns on its falling edge
 (ff_hot to ss_cold). In the modulator deck at the 10 ns print step linep
 then rises every fourth clock for 40 clocks at tt, ss_cold and ff_hot.
+
+7.5 Model clamp at fast process and low supply
+----------------------------------------------
+
+The first ``make crossings`` with the model read a peak SNDR of 48.1 dB and
+a worst word of 76.8 LSB at ff, 1.62 V and 85 C. The block bench took the
+model's output clamp as the level where the OTA's gain had fallen 6 dB from
+its value at 0 V. There the gain at 0 V is about 74.7 dB and at 0.6 V 64.6 dB,
+so the clamp came out at 0.36 V, inside the loop's own swing, although the
+OTA still had 61 dB at 0.63 V. The clamp is now the level where the gain
+falls to 40 dB, at which the integrator leaks 0.3% a cycle. The same
+crossing then reads 72.5 dB and 0.894 LSB with a clamp of 0.95 V, and the
+three sign-off corners read the same figures as before, because their loop
+never reached the old clamp.

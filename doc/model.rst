@@ -89,7 +89,7 @@ periodic noise analysis and its devices are silent in transient.
 =======
 
 SNDR is taken from a 65536-point FFT of the ±1 bitstream under a periodic
-Hann window. The one-sided power of a bin is 2·|X[k]|²/(N·Σw²), so a sine of
+Hann window. The one-sided power of a bin is ``2·|X[k]|²/(N·Σw²)``, so a sine of
 amplitude A puts A²/2 into its main lobe. The signal is the tone's bin and
 3 bins each side. Noise and distortion are the sum of the other bins from
 bin 3 up to 2 kHz (bin 128), so bins 0 to 2, which hold the window's image of
@@ -113,7 +113,9 @@ and prints peak_sndr_db, peak_amplitude_dbfs and sndr_db_m<A> for each of 16
 amplitudes from −60 to −0.5 dBFS (m6p0 is −6.0 dBFS). The tone is on bin 37
 (578 Hz) after 1024 settling clocks, and each amplitude has its own fixed
 seed. It then runs the sinc2 decimator's near-zero testbench on the model
-with the same parameters and passes on its near_zero_lsb. It fails when a
+with the same parameters and passes on its near_zero_lsb, the input where
+the worst word occurred and state_peak_v, the largest comparator input over
+the sweep. It fails when a
 tool, file or figure is missing. A typical run is started with
 ``make model``.
 
@@ -147,3 +149,17 @@ is patterned. The ideal loop reads 73.1 dB at −2 dBFS and 78.0 dB at
 −0.5 dBFS, and below −40 dBFS the idle tones of an input near zero fall in
 band. A run of the sweep and the near-zero testbench takes about 25 s of one
 core on the ideal loop and 55 to 67 s with the typical parameters.
+
+The sweeps above were made before the block benches fed the model. In the CI
+run of commit 979a50b the model ran with the parameters that its bench
+measured at each corner, the dither included. The figures of that run are
+given in the table below.
+
+==========  =========  ==============  ===================  ================  ==========
+Corner      δ (V)      Peak SNDR (dB)  At amplitude (dBFS)  Near zero (LSB)   State (V)
+==========  =========  ==============  ===================  ================  ==========
+tt          0.0266     72.83           −2.0                 0.856             0.623
+ss_cold     0.0280     73.25           −1.5                 0.938             0.626
+ff_hot      0.0251     72.77           −1.5                 0.894             0.620
+==========  =========  ==============  ===================  ================  ==========
+

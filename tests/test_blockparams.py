@@ -118,14 +118,20 @@ def test_missing_gain_level_fails():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_swing_takes_the_nearer_side(order):
-    # gain halves (-6.02 dB) at 0.9 V on one side and 1.0 V on the other
+    # gain falls to 100 (40 dB) at 0.9 V on one side and 1.0 V on the other
     steps = np.arange(0.65, 1.05, 0.05)
-    near = 6000.0 / (1 + np.clip(steps - 0.6, 0, None) / 0.3)
-    far = 6000.0 / (1 + np.clip(steps - 0.6, 0, None) / 0.4)
+    near = 6000.0 / (1 + np.clip(steps - 0.6, 0, None) * 59 / 0.3)
+    far = 6000.0 / (1 + np.clip(steps - 0.6, 0, None) * 59 / 0.4)
     levels = np.concatenate(([0.0], order * steps, -order * steps))
     gains = np.concatenate(([6000.0], near, far))
-    drop = 20 * math.log10(2)
-    assert swing_from_sweep(levels, gains, drop_db=drop) == pytest.approx(0.9, abs=0.005)
+    assert swing_from_sweep(levels, gains, floor_db=40.0) == pytest.approx(0.9, abs=0.01)
+
+
+def test_swing_ignores_a_gain_that_falls_but_stays_above_the_floor():
+    # 10 dB down at 0.6 V, as at fast process and low supply, is no limit
+    levels = np.array([0.0, 0.6, -0.6, 0.8, -0.8])
+    gains = np.array([6000.0, 1900.0, 1900.0, 50.0, 50.0])
+    assert swing_from_sweep(levels, gains, floor_db=40.0) > 0.6
 
 
 def test_swing_without_a_drop_fails():

@@ -37,7 +37,7 @@ BOLTZMANN    = 1.380649e-23    # J/K
 GAIN_LEVELS      = (0.0, 0.6, -0.6)    # V differential, as the loop testbench
 SWING_STEP       = 0.05                # V differential
 SWING_LIMIT      = 1.6                 # V differential
-SWING_DROP_DB    = 6.0
+SWING_FLOOR_DB   = 40.0                # dB, where the integrator leaks 0.3% a cycle
 SAMPLER_LEVELS   = (0.45, 0.6, 0.75, 0.9, 1.0, 1.1, 1.2, 1.35)    # V per side
 SAMPLER_FREQ     = 10e6                # Hz
 NOISE_START      = 1.0                 # Hz
@@ -366,11 +366,11 @@ def least_gain_db(levels, gains, wanted=GAIN_LEVELS):
     return 20 * math.log10(least)
 
 
-def swing_from_sweep(levels, gains, drop_db=SWING_DROP_DB):
-    """Least differential level on either side where the gain has fallen by drop_db.
+def swing_from_sweep(levels, gains, floor_db=SWING_FLOOR_DB):
+    """Least differential level on either side where the gain falls to floor_db.
 
-    levels holds 0 and a run of levels of each sign in increasing magnitude;
-    the gain at 0 is the reference.
+    levels holds a run of levels of each sign in increasing magnitude, and 0,
+    whose gain must lie above the floor.
     """
     levels = np.asarray(levels, dtype=float)
     gains = np.asarray(gains, dtype=float)
@@ -379,18 +379,19 @@ def swing_from_sweep(levels, gains, drop_db=SWING_DROP_DB):
     at_zero = gains[levels == 0]
     if at_zero.size != 1:
         raise MeasureError("gain sweep has no single point at 0 V")
-    target = 20 * math.log10(at_zero[0]) - drop_db
+    if 20 * math.log10(at_zero[0]) <= floor_db:
+        raise MeasureError(f"gain at 0 V is not above {floor_db} dB")
     edges = []
     for sign in (1, -1):
         side = np.flatnonzero(np.sign(levels) == sign)
         order = side[np.argsort(np.abs(levels[side]))]
         magnitude = np.concatenate(([0.0], np.abs(levels[order])))
         decibels = 20 * np.log10(np.concatenate((at_zero, gains[order])))
-        below = np.flatnonzero(decibels <= target)
+        below = np.flatnonzero(decibels <= floor_db)
         if below.size == 0:
-            raise MeasureError(f"gain did not fall by {drop_db} dB on the {'+' if sign > 0 else '-'} side")
+            raise MeasureError(f"gain did not fall to {floor_db} dB on the {'+' if sign > 0 else '-'} side")
         k = int(below[0])
-        weight = (decibels[k - 1] - target) / (decibels[k - 1] - decibels[k])
+        weight = (decibels[k - 1] - floor_db) / (decibels[k - 1] - decibels[k])
         edges.append(magnitude[k - 1] + weight * (magnitude[k] - magnitude[k - 1]))
     return min(edges)
 
@@ -462,11 +463,11 @@ foreach target {gain_levels}
   end
 end
 
-* Swing, outward from 0.6 V until the gain has fallen by {drop_db} dB
+* Swing, outward from 0.6 V until the gain has fallen to {floor_db} dB
 foreach side 1 -1
   let level = 0.6
   let gain = g0
-  while gain > g0*{drop_ratio}
+  while gain > {floor_gain}
     let level = level + {swing_step}
     if level > {swing_limit}
       echo "ERROR gain holds beyond {swing_limit} V differential"
@@ -814,7 +815,7 @@ def measure(environ):
     # Integrator loop: gain, swing, noise, sampler
     control = LOOP_CONTROL.format(
         gain_levels=" ".join(f"{level:g}" for level in GAIN_LEVELS),
-        drop_db=SWING_DROP_DB, drop_ratio=f"{10 ** (-SWING_DROP_DB / 20):.6f}",
+        floor_db=SWING_FLOOR_DB, floor_gain=f"{10 ** (SWING_FLOOR_DB / 20):.6f}",
         swing_step=SWING_STEP, swing_limit=SWING_LIMIT,
         noise_start=NOISE_START, noise_stop=NOISE_STOP,
         sampler_levels=" ".join(f"{level:g}" for level in SAMPLER_LEVELS),

@@ -13,6 +13,7 @@ plot. Exits non-zero when a figure is missing.
 import glob
 import os
 import re
+import statistics
 import sys
 
 import matplotlib
@@ -126,21 +127,28 @@ def mean_error(run_folder, run, out):
 
 
 def comparator_offset(run_folder, run, out):
-    _, axes = plt.subplots(figsize=SIZE)
+    offsets = {}
     for corner in CORNERS:
-        offsets = []
+        offsets[corner] = []
         for folder in glob.glob(os.path.join(run_folder, "spec", "comparator", f"{corner}_sample_*")):
             values = figures(os.path.join(folder, "run.log"))
             if "offset_mv" not in values:
                 raise PlotError(f"{folder}: no offset")
-            offsets.append(values["offset_mv"])
-        if len(offsets) < 2:
-            raise PlotError(f"{len(offsets)} comparator samples at {corner}")
-        axes.hist(offsets, bins=12, range=(-15, 15), histtype="step", linewidth=1.2,
-                  color=COLOURS[corner], label=f"{corner}, {len(offsets)} samples")
+            offsets[corner].append(values["offset_mv"])
+        if len(offsets[corner]) < 2:
+            raise PlotError(f"{len(offsets[corner])} comparator samples at {corner}")
+
+    # The corners share their seeds, so their histograms lie nearly on top of
+    # each other; the typical one is drawn and every sigma is given.
+    _, axes = plt.subplots(figsize=SIZE)
+    counts, _, _ = axes.hist(offsets["tt"], bins=24, range=(-15, 15), color=COLOURS["tt"], alpha=0.8,
+                             label=f"tt, {len(offsets['tt'])} samples")
+    axes.set_ylim(0, 1.35 * max(counts))
+    sigmas = ", ".join(f"{corner} {statistics.stdev(values):.2f}" for corner, values in offsets.items())
+    axes.text(0.02, 0.95, f"sigma (mV): {sigmas}", transform=axes.transAxes, fontsize=8, va="top")
     axes.set_xlabel("Comparator offset (mV)")
     axes.set_ylabel("Samples")
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc="upper right")
     finish(axes, "Comparator offset under mismatch, schematic", run,
            os.path.join(out, "angmod_comparator_offset.png"))
 

@@ -1,0 +1,448 @@
+=====================================================
+angmod: 10-bit delta-sigma housekeeping ADC, SKY130
+=====================================================
+
+1. Description
+==============
+
+angmod is a first-order, fully differential switched-capacitor delta-sigma
+modulator followed by a sinc2 decimator by 256. It converts near-DC battery,
+rail and temperature voltages of ±0.9 V differential at a 0.9 V common mode
+into 17-bit words at 4 kHz, with 10-bit accuracy, from a 1.024 MHz clock
+(OSR 256, 2 kHz band). It is built in SKY130 for 1.62 to 1.98 V and -40 to
+85 C.
+
+The comparator is a clocked StrongARM latch with no static current in place
+of a statically biased preamplifier. The first-order loop shapes the latch's
+offset and noise out of the band, and the integrator swing absorbs them. A
+square-wave dither of 4 clocks, which the decimator nulls, breaks the loop's
+idle patterns near 0 FS.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+               clk --> clockgen --> p1 p1d p2 p2d (and complements)
+                                     |
+   inp,inn --> sampler --+     +-----+------------------------------+
+   refp,refn > dac ------+-> Cs -> sum -> OTA (folded cascode) -----+--> outp,outn --> comparator --> bit --> sinc2 --> word, valid
+                         |      (Cs, Ci: cap_mim_m3_1 units)   ^    |    ^  (StrongARM, SR latch)    |
+                         |          Ci from out back to sum ---|----+    +-- SC CMFB (vcm)           |
+                         |                      dither (÷4) ---+                                     |
+                         +------------------- d, db <--------------------------------------------------+
+
+The modulator is hand-written SPICE on the PDK's devices. The integrator
+(sampler, DAC switches, capacitor array, OTA and CMFB) is drawn, and its
+extracted netlist is what every modulator figure below was simulated on. The
+decimator is synthesisable SystemVerilog, placed and routed with the stock
+OpenROAD flow for sky130hd.
+
+2. Pin description
+==================
+
+The modulator's pins are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - analog, clock and dither supply
+   * - clk
+     - input
+     - 0 / vdd, 1.024 MHz, 50% duty
+     - sampling clock, phase 1 while high
+   * - inp, inn
+     - input
+     - 0.9 V ± 0.45 V each
+     - differential input, 1 FS = 0.9 V differential
+   * - refp, refn
+     - input
+     - 1.35 V, 0.45 V
+     - reference, 0.9 V differential, also the dither's levels
+   * - vcm
+     - input
+     - 0.9 V
+     - output and summing-node common mode
+   * - ibias
+     - input
+     - 1 uA into the pin
+     - bias of the OTA and the CMFB reference
+   * - bit
+     - output
+     - 0 / vdd
+     - decision, valid from the rising edge of phase 1 to the next one
+
+The decimator's pins are listed in the table below. Its ports, latency and
+first valid word are described in full in the decimator's own document
+(angmod sinc2 decimator, sections 2 to 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - the modulator clock, rising edge
+   * - rst_n
+     - input
+     - 1
+     - reset, active low, asserted asynchronously, released on the clock
+   * - bit_in
+     - input
+     - 1
+     - the modulator's bit
+   * - word
+     - output
+     - 17
+     - unsigned word, 32768·(1 + x) for a DC input of x FS
+   * - valid
+     - output
+     - 1
+     - high for one clock when a new word is loaded, every 256 clocks
+
+3. Operating conditions
+=======================
+
+Every figure in this document holds over the conditions in the table below.
+The three sign-off corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 85 C, low
+resistors and capacitors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply vdd
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 1.024 MHz, 50% duty, edges of 1 ns, from 1 kOhm
+   * - Reference refp, refn
+     - 1.35 V and 0.45 V, each from 1 kOhm or less
+   * - Common mode vcm
+     - 0.9 V from 1 kOhm or less
+   * - Bias ibias
+     - 1 uA into the pin
+   * - Input inp, inn
+     - 0.9 V ± 0.45·x V for x from -0.9 to +0.9 FS, each from 10 kOhm or less
+
+4. Electrical characteristics
+=============================
+
+The table below gives the worst figure over the three corners unless the
+condition names one. Every figure comes from the CI run of commit 979a50b
+(``bash .ci/run`` in a fresh clone, 2026-12-23). The column Source says
+what was simulated: the model (the real-number loop model with the block
+parameters of the same corner), extracted (the drawn integrator's extracted
+netlist with the comparator, clock generator and dither as schematics),
+schematic, or the decimator's RTL and routed netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 14 14 18
+
+   * - Parameter
+     - Condition
+     - Figure
+     - Limit
+     - Source
+   * - Peak SNDR in 2 kHz
+     - tt, ss_cold, ff_hot
+     - 72.8, 73.3, 72.8 dB
+     - ≥ 62 dB (66 dB stretch)
+     - model
+   * - Worst decimated word, DC input
+     - near 0 FS and across ±0.9 FS
+     - 0.94 LSB at 10 bits
+     - ≤ 1 LSB
+     - model and RTL
+   * - Corrected-mean error
+     - tt, -0.5, 0 and +0.5 FS, 128 bits
+     - 5.9e-4 FS
+     - ≤ 0.003 FS
+     - extracted
+   * - Corrected-mean error
+     - every corner, -0.5, 0 and +0.5 FS
+     - 1.13e-3 FS
+     - ≤ 0.005 FS
+     - extracted
+   * - Model against transistors
+     - ±0.5 FS, 64 bits, every corner
+     - 1.08e-3 FS
+     - ≤ 0.003 FS
+     - model, extracted
+   * - Offset, untrimmed
+     - tt, sigma of 10 mismatch samples
+     - 2.67 mV
+     - reported
+     - extracted
+   * - Modulator power
+     - tt (ss_cold, ff_hot)
+     - 14.7 (12.8, 16.7) uW
+     - ≤ 40 uW at tt
+     - extracted
+   * - Start-up
+     - supply ramp of 10 us from 0 V
+     - 20.3 us
+     - ≤ 100 us
+     - extracted
+   * - OTA DC gain
+     - integrating, 0, ±0.6 and ±0.63 V
+     - 73.4 dB
+     - ≥ 60 dB
+     - extracted
+   * - OTA DC gain
+     - ff, 1.62 V, 85 C
+     - 61.3 dB
+     - ≥ 60 dB
+     - extracted
+   * - Phase margin, differential
+     - phase 2 (phase 1)
+     - 79.4 (76.8) deg
+     - ≥ 60 deg
+     - extracted
+   * - Phase margin, common mode
+     - phase 2 (phase 1)
+     - 88.5 (73.6) deg
+     - ≥ 60 deg
+     - extracted
+   * - Sampling settling error
+     - ss_cold, largest step
+     - 3.9e-4 %
+     - ≤ 0.1 %
+     - extracted
+   * - Integration settling error
+     - ss_cold, largest step
+     - 9.9e-4 %
+     - ≤ 0.1 %
+     - extracted
+   * - Comparator decision time
+     - 1 mV beyond offset, 30 samples
+     - 3.75 ns
+     - ≤ 100 ns
+     - schematic
+   * - Comparator offset
+     - sigma of 30 samples
+     - 4.27 mV
+     - ≤ 10 mV
+     - schematic
+   * - Comparator energy
+     - per decision, 30 samples
+     - 282 fJ
+     - ≤ 300 fJ (stretch)
+     - schematic
+   * - Clock non-overlap, delay
+     - ff_hot
+     - 6.45 ns, 4.66 ns
+     - 3 to 20 ns, ≥ 2 ns
+     - schematic
+   * - Decimator setup, hold slack
+     - slow and fast Liberty, 5% derate
+     - 867.7 ns, 0.261 ns
+     - ≥ 0 ns
+     - routed
+   * - Decimator power
+     - typical Liberty, 1.024 MHz
+     - 13.1 uW
+     - reported
+     - routed
+
+The mismatch rows of the loop, settling and clock-generator benches
+(10 samples each) are met too and are listed in the README's results table.
+
+5. Noise and power
+==================
+
+5.1 Noise estimates
+-------------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the figures below are estimates from .noise and kT/C. kT/C
+noise is 4kT/Cs per sample referred to the differential input, as in the
+report on mm-wave delta-sigma design, section 3.3.3, and 4kT/(Cs·OSR) in
+band. OTA noise is the noise of the OTA at the top plates of Cs in phase 2,
+integrated over the loop's bandwidth from .noise of the integrating
+configuration with KLU off, and taken as white from sample to sample. Both
+enter the model as Gaussian samples of these sizes. The estimates at each
+corner are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - tt
+     - ss_cold
+     - ff_hot
+   * - kT/C noise in band
+     - 25.4 uV
+     - 22.4 uV
+     - 27.8 uV
+   * - OTA noise in band
+     - 20.9 uV
+     - 16.1 uV
+     - 23.8 uV
+   * - OTA thermal density at its input
+     - 102 nV/rtHz
+     - 83 nV/rtHz
+     - 121 nV/rtHz
+   * - OTA flicker corner
+     - 14 kHz
+     - 22 kHz
+     - 11 kHz
+
+Their sum, about 33 uV rms at tt, is 11 dB below the 116 uV of in-band noise
+that the model's peak SNDR at -2 dBFS implies, so that figure is set mainly by
+the first-order loop and the dither.
+
+5.2 Power of each block
+-----------------------
+
+The modulator's power counts vdd, the reference inputs, vcm and ibias at
+vdd. Only the total is measured on the whole modulator. The clock generator
+is measured on its own bench, the comparator from its energy per decision,
+and the integrator and dither are the rest. The table below gives the
+figures at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power at tt
+     - Source
+   * - Whole modulator
+     - 14.6 to 14.7 uW
+     - modulator bench, extracted
+   * - Clock generator
+     - 1.18 uW
+     - clockgen bench, schematic
+   * - Comparator and SR latch
+     - 0.22 uW (212 fJ at 1.024 MHz)
+     - comparator bench, schematic
+   * - Integrator, bias and dither
+     - 13.2 uW
+     - by difference
+   * - Decimator
+     - 13.1 uW
+     - the flow's power report, typical Liberty
+
+The decimator's power is held in its 96 flip-flops and clock tree at the
+full clock rate. The combs and the output register load once in 256 clocks,
+so clock gating them would cut it, which was not done.
+
+6. Decimator interface and timing
+=================================
+
+The decimator registers bit on the rising clock edge, one clock period after
+the comparator decided, and gives a 17-bit word with a one-clock valid pulse
+every 256 clocks. Each word is the sum of 511 consecutive bits weighted by
+the triangle 1, 2, ..., 256, ..., 2, 1, so a DC input of x FS reads
+32768·(1 + x) and one LSB at 10 bits is 64 counts. Valid stays low for the
+first strobe after reset, whose window is only half full, so the first valid
+word comes 513 clocks (501 us) after reset is released and has a full
+window. The dither's period of 4 clocks divides 256, so every word nulls it.
+
+The timing that the flow closes is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Clock period
+     - 976.5625 ns
+   * - bit_in input delay
+     - 100 ns at most
+   * - Derate
+     - 0.95 early, 1.05 late
+   * - Liberty corners
+     - ss, 1.60 V, -40 C and ff, 1.95 V, -40 C
+   * - Routing
+     - no violation
+
+7. Application information
+==========================
+
+Reference. refp and refn supply the DAC's charge, budgeted at 90 fC a cycle
+a side at most, and the dither's, 8.6 fC an edge a side on every second
+clock. Every figure above was simulated with sources of 1 kOhm. A source of
+higher impedance was not simulated and needs a decoupling capacitor on each
+pin.
+
+Bias. ibias takes 1 uA into the pin. The benches drive it from a current
+source with 100 MOhm and 1 pF across it.
+
+Clock. The modulator makes its own non-overlapping phases from clk, so a
+single clock of 50% duty is enough. The decimator must run on the same clock
+edge that the modulator's phase 1 begins with.
+
+Input. Each input pin charges the 100 fF sampling capacitor once a cycle.
+Through 10 kOhm the sampled step settles to 3.9e-4 % within phase 1 at
+ss_cold. A larger source impedance was not simulated.
+
+Start-up. The common modes settle within 20.3 us of the supply reaching
+90%. The decimator should be released from reset after that, so that its
+first valid word is a full window of settled bits.
+
+8. Typical performance curves
+=============================
+
+Each curve below was drawn by ``make plots`` (python/angmod/plots.py) from
+the run folders of the CI run of commit 979a50b.
+
+.. figure:: angmod_sndr.png
+
+   SNDR in 2 kHz against input amplitude at each corner, model.
+
+.. figure:: angmod_spectrum.png
+
+   Output spectrum at tt near peak SNDR, model, 65536-point Hann window.
+
+.. figure:: angmod_mean_error.png
+
+   Corrected-mean error against DC input at each corner, transistors with the
+   extracted integrator, 128 counted bits.
+
+.. figure:: angmod_comparator_offset.png
+
+   Comparator offset under mismatch at tt, 30 samples, schematic.
+
+9. Layout
+=========
+
+The integrator is drawn by one Magic script from the PDK's device
+generators: the 16 MIM units as a 4 × 4 common-centroid array inside a ring
+of dummies, the OTA's input pair as a common-centroid quad, interdigitated
+current sources and a mirrored pair of summing nodes. It passes DRC
+(KLayout and Magic) and LVS (141 devices, 26 ports) and covers 14,593 um²
+in the same CI run. Its extraction adds 997 fF of wiring (design notes,
+section 6.5). The comparator, clock generator and
+dither are not drawn yet.
+
+.. figure:: angmod_integrator_layout.png
+
+   The drawn integrator.
+
+10. Verification
+================
+
+Every figure above comes from ``signoff run`` on the two configurations in
+signoff/, whose last lines read SIGNOFF PASS for both in the CI run of
+commit 979a50b (1508 s of wall time on 8 cores). Four planted faults (the
+clock generator's ramp, the layout's shared column, the dither counter's
+feedback and the decimator's early valid) are each caught by the row they
+aim at. Not run in CI: periodic noise analysis, which ngspice lacks; the
+crossings of the ranges beyond the three corners, which ``make crossings``
+runs and doc/crossings.rst records; and any layout of the comparator, clock
+generator, dither or decimator as part of one die.

@@ -4,7 +4,8 @@ angmod is a first-order, fully differential switched-capacitor delta-sigma
 modulator in SKY130 at 1.8 V, the housekeeping ADC of a power-management chip.
 It converts near-DC battery, rail and temperature voltages of ±0.9 V
 differential at a 0.9 V common mode, clocked at 1.024 MHz with an OSR of 256
-over a 2 kHz band. A sinc2 decimator by 256 is planned to follow it.
+over a 2 kHz band, and a sinc2 decimator by 256 turns its bitstream into
+17-bit words at 4 kHz. The datasheet is `doc/datasheet.rst`.
 
 The comparator is a clocked StrongARM latch with no static current, in place of
 the usual statically biased preamplifier. The loop shapes the latch's offset and
@@ -29,57 +30,60 @@ simulates its extracted netlist.
 The table below gives every row of the specification and the project's own
 rows, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every
-figure comes from the CI run of commit 4121b42 on 2026-12-23 (`bash .ci/run` in
-a fresh clone with an empty HOME, 1374 s of wall time on 8 cores). The last
-lines were `SIGNOFF OPEN` for `signoff/angmod.toml` (27 of 34 spec items
-passed) and `SIGNOFF PASS` for `signoff/angmod_integrator.toml`, so every item
-that failed is on the pending list.
+figure comes from the CI run of commit 979a50b on 2026-12-23 (`bash .ci/run`
+in a fresh clone with an empty HOME, 1508 s of wall time on 8 cores). The
+last lines were `SIGNOFF PASS` for `signoff/angmod.toml` (36 of 36 spec
+items, 3 of 3 faults caught) and `SIGNOFF PASS` for
+`signoff/angmod_integrator.toml`.
 
-The column From names the netlist. "Extracted" means the integrator's
-extracted layout (capacitance only) with the comparator and the clock
-generator as schematics, which carry estimated wire loads; the sign-off
+The column From names what was simulated. "Extracted" means the integrator's
+extracted layout (capacitance only) with the comparator, the clock generator
+and the dither as schematics, which carry estimated wire loads; the sign-off
 tool's own status text says "on the schematic" for these rows because those
-two cells are schematics. For the five rows that the specification requires
-after extraction, the column Schematic gives the figure of the same benches
-on the integrator's schematic (`signoff sim ... --schematic`, same commit,
-without wire estimates, since the drawn leaves no longer carry them).
+cells are schematics. "Model" is the real-number loop model with the block
+parameters that its bench measured at the same corner. For the five rows that
+the specification requires after extraction, the column Schematic gives the
+same benches on the integrator's schematic (`signoff sim ... --schematic` on
+the same commit, outside CI).
 
 | Row | Figure | Limit | Worst | Where | From | Schematic | Status |
 |---|---|---|---|---|---|---|---|
-| sndr_peak | Peak SNDR in 2 kHz | ≥ 62 dB | – | – | model | – | pending: the model is not built |
-| sndr_peak_stretch | Peak SNDR in 2 kHz (stretch) | ≥ 66 dB | – | – | model | – | pending: the model is not built |
-| model_agreement | Corrected mean, model against transistors | ≤ 0.003 FS | – | – | model, extracted | – | pending: the model is not built |
-| mean_typical | Corrected mean error at -0.5, 0, +0.5 FS | ≤ 0.003 FS | 6.30e-4 FS | tt, -0.5 FS | extracted | – | met |
-| mean_corners | Corrected mean error, every corner, no mismatch | ≤ 0.005 FS | 1.20e-3 FS | ff_hot, -0.5 FS | extracted | – | met |
-| power | Modulator power (vdd, references, ibias at vdd) | ≤ 40 uW | 14.4 uW | tt, 0 FS | extracted | – | met |
+| sndr_peak | Peak SNDR in 2 kHz | ≥ 62 dB | 72.8 dB | ff_hot | model | – | met |
+| sndr_peak_stretch | Peak SNDR in 2 kHz (stretch) | ≥ 66 dB | 72.8 dB | ff_hot | model | – | met |
+| model_agreement | Corrected mean, model against transistors, ±0.5 FS | ≤ 0.003 FS | 1.08e-3 FS | ff_hot, -0.5 FS | model, extracted | – | met |
+| mean_typical | Corrected mean error at -0.5, 0, +0.5 FS | ≤ 0.003 FS | 5.91e-4 FS | tt, -0.5 FS | extracted | – | met |
+| mean_corners | Corrected mean error, every corner, no mismatch | ≤ 0.005 FS | 1.13e-3 FS | ff_hot, -0.5 FS | extracted | – | met |
+| power | Modulator power (vdd, references, ibias at vdd) | ≤ 40 uW | 14.7 uW | tt, 0 FS | extracted | – | met |
 | startup | Start-up until both common modes hold within 20 mV | ≤ 100 us | 20.3 us | ss_cold | extracted | – | met |
-| modulator_offset | Input-referred offset sigma, untrimmed (reported) | no limit | 2.68 mV | tt, 10 samples | extracted | – | reported |
-| ota_gain | OTA DC gain, integrating configuration, 0 and ±0.6 V | ≥ 60 dB | 73.8 dB | ss_cold | extracted | 73.8 dB | met |
-| ota_phase_margin | Differential loop phase margin, phase 2 | ≥ 60 deg | 79.1 deg | ff_hot | extracted | 79.9 deg | met |
-| cmfb_phase_margin | Common-mode loop phase margin, phase 2 | ≥ 60 deg | 88.5 deg | tt | extracted | 85.3 deg | met |
-| settle_sampling | Sampling step error at the end of phase 1 | ≤ 0.1 % | 4.2e-4 % | ss_cold | extracted | 1.1e-5 % | met |
-| settle_integration | Largest integration step error at the end of phase 2 | ≤ 0.1 % | 1.4e-3 % | ss_cold | extracted | 9.3e-3 % | met |
+| modulator_offset | Input-referred offset sigma, untrimmed (reported) | no limit | 2.67 mV | tt, 10 samples | extracted | – | reported |
+| ota_gain | OTA DC gain, integrating, 0, ±0.6 and ±0.63 V | ≥ 60 dB | 73.4 dB | ss_cold | extracted | 73.5 dB | met |
+| ota_phase_margin | Differential loop phase margin, phase 2 | ≥ 60 deg | 79.4 deg | ff_hot | extracted | 80.3 deg | met |
+| cmfb_phase_margin | Common-mode loop phase margin, phase 2 | ≥ 60 deg | 88.5 deg | tt | extracted | 85.4 deg | met |
+| settle_sampling | Sampling step error at the end of phase 1 | ≤ 0.1 % | 3.9e-4 % | ss_cold | extracted | 1.0e-4 % | met |
+| settle_integration | Largest integration step error at the end of phase 2 | ≤ 0.1 % | 9.9e-4 % | ss_cold | extracted | 0.024 % | met |
 | comparator_resolve | Decision time for 1 mV beyond the offset | ≤ 100 ns | 3.75 ns | ss_cold, 30 samples | schematic | – | met |
 | comparator_offset | Comparator offset sigma | ≤ 10 mV | 4.27 mV | tt, 30 samples | schematic | – | met |
 | comparator_energy | Energy per decision (stretch) | ≤ 300 fJ | 282 fJ | ff_hot, 30 samples | schematic | – | met |
-| decimator_bench | sinc2 bench: words that differ | 0 | – | – | logic | – | pending: the decimator is not built |
-| decimator_reset | Reset test: unknown outputs | 0 | – | – | logic | – | pending: the decimator is not built |
-| decimator_route | Violations after detailed routing | 0 | – | – | layout | – | pending: the decimator is not built |
-| decimator_setup_slack | Setup slack, slow and fast, 5% derate | ≥ 0 ns | – | – | layout | – | pending: the decimator is not built |
-| decimator_hold_slack | Hold slack, slow and fast, 5% derate | ≥ 0 ns | – | – | layout | – | pending: the decimator is not built |
-| decimator_power | Decimator power (reported) | no limit | – | – | layout | – | pending: the decimator is not built |
+| decimator_bench | sinc2 bench around the model: words that differ | 0 | 0 | once | RTL | – | met |
+| decimator_reset | Reset test: unknown outputs | 0 | 0 | once | RTL | – | met |
+| decimator_route | Violations after detailed routing | 0 | 0 | once | routed | – | met |
+| decimator_setup_slack | Setup slack, slow and fast, 5% derate | ≥ 0 ns | 867.7 ns | once | routed | – | met |
+| decimator_hold_slack | Hold slack, slow and fast, 5% derate | ≥ 0 ns | 0.261 ns | once | routed | – | met |
+| decimator_power | Decimator power at 1.024 MHz (reported) | no limit | 13.1 uW | typical Liberty | routed | – | reported |
 | integrator_margin | Phase margin of the integrator alone, phase 2 | ≥ 60 deg | 79.1 deg | ff_hot | extracted | – | met |
-| hold_phase_margin | Differential loop phase margin, phase 1 (own row) | ≥ 60 deg | 75.8 deg | ss_cold | extracted | – | met |
-| hold_cmfb_phase_margin | Common-mode loop phase margin, phase 1 (own row) | ≥ 60 deg | 73.9 deg | ss_cold | extracted | – | met |
-| ota_gain_low_supply | OTA gain at ff, 1.62 V, 85 C (own row) | ≥ 60 dB | 64.6 dB | ff_hot at 1.62 V | extracted | – | met |
-| settle_low_supply | Integration step error at ff, 1.62 V, 85 C (own row) | ≤ 0.1 % | 3.6e-3 % | ff_hot at 1.62 V | extracted | – | met |
-| ota_gain_mismatch | OTA gain in every sample (own row) | ≥ 60 dB | 73.4 dB | ss_cold, 10 samples | extracted | – | met |
-| ota_phase_margin_mismatch | Differential margin, phase 2, every sample (own row) | ≥ 60 deg | 79.4 deg | tt, 10 samples | extracted | – | met |
+| near_zero_words | Worst full-window word over DC inputs, 10-bit LSB (own row) | ≤ 1 LSB | 0.938 LSB | ss_cold, -0.5 FS | model, RTL | – | met |
+| state_range | Largest comparator input with the dither (own row) | ≤ 0.63 V | 0.626 V | ss_cold | model | – | met |
+| hold_phase_margin | Differential loop phase margin, phase 1 (own row) | ≥ 60 deg | 76.8 deg | ss_cold | extracted | – | met |
+| hold_cmfb_phase_margin | Common-mode loop phase margin, phase 1 (own row) | ≥ 60 deg | 73.6 deg | ss_cold | extracted | – | met |
+| ota_gain_low_supply | OTA gain at ff, 1.62 V, 85 C (own row) | ≥ 60 dB | 61.3 dB | ff_hot at 1.62 V | extracted | – | met |
+| settle_low_supply | Integration step error at ff, 1.62 V, 85 C (own row) | ≤ 0.1 % | 4.0e-3 % | ff_hot at 1.62 V | extracted | – | met |
+| ota_gain_mismatch | OTA gain in every sample (own row) | ≥ 60 dB | 73.1 dB | ss_cold, 10 samples | extracted | – | met |
+| ota_phase_margin_mismatch | Differential margin, phase 2, every sample (own row) | ≥ 60 deg | 79.7 deg | tt, 10 samples | extracted | – | met |
 | cmfb_phase_margin_mismatch | Common-mode margin, phase 2, every sample (own row) | ≥ 60 deg | 88.5 deg | tt, 10 samples | extracted | – | met |
-| hold_phase_margin_mismatch | Differential margin, phase 1, every sample (own row) | ≥ 60 deg | 75.2 deg | ss_cold, 10 samples | extracted | – | met |
-| hold_cmfb_phase_margin_mismatch | Common-mode margin, phase 1, every sample (own row) | ≥ 60 deg | 71.6 deg | ss_cold, 10 samples | extracted | – | met |
-| settle_sampling_mismatch | Sampling error in every sample (own row) | ≤ 0.1 % | 4.6e-4 % | ss_cold, 10 samples | extracted | – | met |
-| settle_integration_mismatch | Integration error in every sample (own row) | ≤ 0.1 % | 0.014 % | ss_cold, 10 samples | extracted | – | met |
+| hold_phase_margin_mismatch | Differential margin, phase 1, every sample (own row) | ≥ 60 deg | 76.2 deg | ss_cold, 10 samples | extracted | – | met |
+| hold_cmfb_phase_margin_mismatch | Common-mode margin, phase 1, every sample (own row) | ≥ 60 deg | 71.5 deg | ss_cold, 10 samples | extracted | – | met |
+| settle_sampling_mismatch | Sampling error in every sample (own row) | ≤ 0.1 % | 6.8e-4 % | ss_cold, 10 samples | extracted | – | met |
+| settle_integration_mismatch | Integration error in every sample (own row) | ≤ 0.1 % | 0.017 % | ss_cold, 10 samples | extracted | – | met |
 | clock_nonoverlap | Non-overlap of the two phases (own row) | 3 to 20 ns | 6.45 ns | ff_hot | schematic | – | met |
 | clock_delay | Fall delay of p1d and p2d (own row) | ≥ 2 ns | 4.66 ns | ff_hot | schematic | – | met |
 | clock_nonoverlap_mismatch | Non-overlap in every sample (own row) | 3 to 20 ns | 6.39 ns | ff_hot, 10 samples | schematic | – | met |
@@ -89,28 +93,35 @@ without wire estimates, since the drawn leaves no longer carry them).
 The mismatch rows on the loop bench also hold its check that the output
 common mode is within 5 mV of vcm in every sample. The drawn integrator passes
 DRC (the kit's KLayout deck and Magic's full rules) and LVS (141 devices and
-26 ports), and its extraction adds 997 fF of wiring capacitance on an area of
-14,593 um². Both planted faults are caught: the clock generator's short ramp
-by clock_nonoverlap and the layout's shared column by LVS.
+26 ports) on an area of 14,593 um². The four planted faults are caught: the
+clock generator's short ramp by clock_nonoverlap, the layout's shared column by
+LVS, the dither counter's lost inverter by near_zero_words, and the
+decimator's early valid by decimator_bench.
 
-The items not built yet (the real-number model, the sinc2 decimator and its
-flow, the two faults that come with them, the noise estimates and the
-datasheet) are listed with their reasons in `signoff/pending`, which CI
-prints.
+`signoff/pending`, which CI prints, is empty: every row, cell and fault of
+the specification is built, measured and met.
 
 ## 2 Set-up
 
-The project needs ngspice, Magic, the sky130A PDK under `$PDK_ROOT` and the
-sign-off tool `signoff`, which are on the design machine. These commands set
-up and run everything from a clone:
+The project needs ngspice, Magic, Icarus Verilog, Yosys, OpenROAD with the
+stock OpenROAD flow under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and
+the sign-off tool `signoff`, which are on the design machine. These commands
+set up and run everything from a clone:
 
 ```
 bash .ci/run          # installs the Python packages into build/venv, then make test
 make layout           # draws the integrator into build/layout/angmod_integrator.gds
 make sim              # the whole modulator at typical, +0.5 FS: corrected mean, bit count, power
-make crossings        # short benches at the five crossings of the ranges (outside CI)
+make model            # the loop model's amplitude sweep on the typical parameter file
+make decimator        # the decimator's Icarus bench and reset test
+make flow             # the decimator through the stock sky130hd flow, into build/flow
+make crossings        # short benches and the model at the five crossings of the ranges (outside CI)
 make png              # doc/angmod_integrator_layout.png, with KLayout's Python module ($PYTHON_EXE)
+make plots            # the datasheet's curves from the last make test, with matplotlib
 ```
+
+`make plots` installs matplotlib (requirements-plots.txt) into build/plotvenv;
+CI does not need it.
 
 `make test` runs the pytest tests of the measurement code, draws the layout,
 runs `signoff run` on every configuration in `signoff/` (the modulator's, of
@@ -133,12 +144,16 @@ The modulator's ports are listed below.
 | ibias | input | 1 uA into the pin | bias of the OTA and the CMFB reference |
 | bit | output | 0 / vdd | decision, set after the rising edge of phase 1; to be registered on the next rising clk edge |
 
+The decimator's ports (clk, rst_n, bit_in, word, valid) are listed in the
+datasheet, section 2.
+
 ## 4 Blocks
 
 The cells are in `cells/`, one block a file. The integrator is the drawn cell:
 it is listed with its layout, and its leaves are listed without one so that
-LVS finds their subcircuits. The comparator and the clock generator stay
-schematics, and the testbenches include the modulator level.
+LVS finds their subcircuits. The comparator, the clock generator and the
+dither stay schematics, and the testbenches include the modulator level. The
+decimator is `rtl/angmod_sinc2.sv` and the loop model `model/angmod_model.sv`.
 
 | Cell | Contents |
 |---|---|
@@ -148,9 +163,10 @@ schematics, and the testbenches include the modulator level.
 | angmod_ota | folded-cascode OTA in weak inversion and its bias from ibias |
 | angmod_cmfb | switched-capacitor common-mode feedback |
 | angmod_clockgen | two-phase non-overlapping clock generator with delayed phases |
+| angmod_dither | Johnson counter of four kit latches on p1 and p2, a line delay, and a 9.5 fF MIM plate a side onto the summing nodes, driven between refn and refp |
 | angmod_comparator | StrongARM latch and SR latch |
 | angmod_integrator | drawn: sampler, DAC, capacitors, OTA and CMFB, with split loop ports |
-| angmod_modulator | top level: integrator, clock generator and comparator |
+| angmod_modulator | top level: integrator, clock generator, comparator and dither |
 
 ## 5 Testbenches
 
@@ -158,7 +174,10 @@ Every transistor row has a plain ngspice deck in `bench/`. The corrected mean
 uses N counted decisions with N + 1 integrator states, each read in phase 1 of
 its cycle, and is computed by `python/angmod/` after the deck. The bit output
 is loaded by a kit sky130_fd_sc_hd__dfxtp_1, whose captured bits are checked
-against the decisions (capture_misses).
+against the decisions (capture_misses). The model, agreement and logic rows
+have command benches (`python/angmod/`, `tb/run_decimator.sh`,
+`flow/run_flow.sh`), which simulate the blocks through the netlists that the
+sign-off tool hands them for the corner.
 
 | Bench | Figures |
 |---|---|
@@ -166,10 +185,14 @@ against the decisions (capture_misses).
 | modulator_offset | offset_mv under mismatch, 10 samples |
 | startup | settle_us from a supply ramp of 10 us, and the common-mode errors over the last 10 us |
 | integrator_loop | gain_db, phase_margin_deg, cm_phase_margin_deg, hold-phase margins |
-| settling | sampling_error_pct, integration_error_pct, output extremes of the step |
+| settling | sampling_error_pct, integration_error_pct, output extremes of the step, and the dither's delay, change and settling error |
 | comparator | offset_mv, resolve_ns, energy_fj, 30 samples |
 | clockgen | nonoverlap_ns, delay_ns, skew_ns, power_uw |
 | integrator_alone | the loop bench's figures on the integrator alone, loaded by the comparator's input stage as kit devices (its configuration reads phase_margin_deg) |
+| model | command: block parameters of the corner, the model's SNDR sweep (peak_sndr_db, sndr_db_m*), the near-zero sweep with the RTL decimator (near_zero_lsb, state_peak_v) and the noise estimates |
+| agreement | command: corrected means of the transistor modulator and the model at the same corner and input, 64 bits (mean_difference) |
+| decimator | command: failures of the self-checking bench around the model, unknown_outputs of the reset test |
+| decimator_flow | command: route_violations, setup_slack_ns, hold_slack_ns, power_uw from the stock flow |
 
 The loop benches share `bench/integrator_fixture.inc` (sources, frozen clock
 levels, DC paths and Tian's probes) and `bench/integrator_analysis.inc` (the
@@ -198,6 +221,11 @@ the same script.
 
 ## 7 Documents
 
+- `doc/datasheet.rst`: the datasheet, with its curves.
+- `doc/model.rst`: the real-number model, its parameters and the SNDR
+  definition.
+- `doc/decimator.rst`: the decimator's ports, latency, first valid word and
+  timing.
 - `doc/design_review.rst`: faults found in the plan, their fixes and the runs
   that cover them.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
