@@ -541,7 +541,26 @@ quit 0
 """
 
 
-STEP_CONTROL = """\
+# Change of the differential output over phase 1, read once for each
+# start state of the dither counter
+DITHER_READING = """\
+let m_holdp = -1
+let m_holdn = -1
+let m_endp = -1
+let m_endn = -1
+meas tran m_holdp find v(outp) at=$&t_p2_fall1
+meas tran m_holdn find v(outn) at=$&t_p2_fall1
+meas tran m_endp find v(outp) at=$&t_p1_fall
+meas tran m_endn find v(outn) at=$&t_p1_fall
+let found = (m_holdp gt 0) & (m_holdn gt 0) & (m_endp gt 0) & (m_endn gt 0)
+if found = 0
+  echo "ERROR the output was not read around the dither step"
+  quit 1
+end
+let change = (m_endp - m_endn) - (m_holdp - m_holdn)
+"""
+
+STEP_CONTROL = ("""\
 set num_threads=1
 let half = $&vdd_c/2
 let tstop = 2*$&period_c + 50n
@@ -593,46 +612,20 @@ meas tran line_low min v(xdither.linep) from=$&t_p1_rise to=$&t_p1_fall
 meas tran line_high max v(xdither.linep) from=$&t_p1_rise to=$&t_p1_fall
 let dither_edge = (line_high - line_low) gt $&half
 echo "dither_edge = $&dither_edge"
-let m_holdp = -1
-let m_holdn = -1
-let m_endp = -1
-let m_endn = -1
-meas tran m_holdp find v(outp) at=$&t_p2_fall1
-meas tran m_holdn find v(outn) at=$&t_p2_fall1
-meas tran m_endp find v(outp) at=$&t_p1_fall
-meas tran m_endn find v(outn) at=$&t_p1_fall
-let found = (m_holdp gt 0) & (m_holdn gt 0) & (m_endp gt 0) & (m_endn gt 0)
-if found = 0
-  echo "ERROR the output was not read around the dither step"
-  quit 1
-end
-let change = (m_endp - m_endn) - (m_holdp - m_holdn)
+""" + DITHER_READING + """\
 set change_first = "$&change"
 
 * Opposite edge
 alterparam dither_start = 1
 reset
 tran 1n $&tstop
-let m_holdp = -1
-let m_holdn = -1
-let m_endp = -1
-let m_endn = -1
-meas tran m_holdp find v(outp) at=$&t_p2_fall1
-meas tran m_holdn find v(outn) at=$&t_p2_fall1
-meas tran m_endp find v(outp) at=$&t_p1_fall
-meas tran m_endn find v(outn) at=$&t_p1_fall
-let found = (m_holdp gt 0) & (m_holdn gt 0) & (m_endp gt 0) & (m_endn gt 0)
-if found = 0
-  echo "ERROR the output was not read around the dither step"
-  quit 1
-end
-let change = (m_endp - m_endn) - (m_holdp - m_holdn)
+""" + DITHER_READING + """\
 let dither_step = abs(change - $change_first)/4
 let phase_drift = (change + $change_first)/2
 echo "dither_step_v = $&dither_step"
 echo "hold_drift_v = $&phase_drift"
 quit 0
-"""
+""")
 
 
 COMPARATOR_CONTROL = """\
