@@ -235,7 +235,7 @@ def test_negative_noise_fails():
 
 def test_garbled_raw_fails():
     with pytest.raises(MeasureError, match="unparsed value"):
-        read_raw(CASES / "garbled_noise.raw")
+        read_raw(CASES / "garbled_noise_raw.txt")
 
 
 def test_missing_raw_fails(tmp_path):
