@@ -142,7 +142,7 @@ resistors and capacitors).
 =============================
 
 The table below gives the worst figure over the three corners unless the
-condition names one. Every figure comes from the CI run of commit 979a50b
+condition names one. Every figure comes from the CI run of commit 105bb17
 (``bash .ci/run`` in a fresh clone, 2026-12-23). The column Source says
 what was simulated: the model (the real-number loop model with the block
 parameters of the same corner), extracted (the drawn integrator's extracted
@@ -399,7 +399,7 @@ first valid word is a full window of settled bits.
 =============================
 
 Each curve below was drawn by ``make plots`` (python/angmod/plots.py) from
-the run folders of the CI run of commit 979a50b.
+the run folders of the CI run of commit 105bb17.
 
 .. figure:: angmod_sndr.png
 
@@ -439,7 +439,7 @@ dither are not drawn yet.
 
 Every figure above comes from ``signoff run`` on the two configurations in
 signoff/, whose last lines read SIGNOFF PASS for both in the CI run of
-commit 979a50b (1508 s of wall time on 8 cores). Four planted faults (the
+commit 105bb17 (1444 s of wall time on 8 cores). Four planted faults (the
 clock generator's ramp, the layout's shared column, the dither counter's
 feedback and the decimator's early valid) are each caught by the row they
 aim at. Not run in CI: periodic noise analysis, which ngspice lacks; the

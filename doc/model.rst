@@ -151,7 +151,7 @@ band. A run of the sweep and the near-zero testbench takes about 25 s of one
 core on the ideal loop and 55 to 67 s with the typical parameters.
 
 The sweeps above were made before the block benches fed the model. In the CI
-run of commit 979a50b the model ran with the parameters that its bench
+run of commit 105bb17 the model ran with the parameters that its bench
 measured at each corner, the dither included. The figures of that run are
 given in the table below.
 

@@ -30,8 +30,9 @@ simulates its extracted netlist.
 The table below gives every row of the specification and the project's own
 rows, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every
-figure comes from the CI run of commit 979a50b on 2026-12-23 (`bash .ci/run`
-in a fresh clone with an empty HOME, 1508 s of wall time on 8 cores). The
+figure comes from the CI run of commit 105bb17 on 2026-12-23 (`bash .ci/run`
+in a fresh clone with an empty HOME, 1444 s of wall time on 8 cores). The CI
+run of its parent 979a50b gave the same table to the printed digits. The
 last lines were `SIGNOFF PASS` for `signoff/angmod.toml` (36 of 36 spec
 items, 3 of 3 faults caught) and `SIGNOFF PASS` for
 `signoff/angmod_integrator.toml`.
