@@ -156,8 +156,9 @@ or Z counts as an unknown output.
 ``tb/angmod_near_zero_tb.sv`` sweeps DC inputs over ±0.9 FS in steps of
 0.05 FS and over ±0.01 FS in steps of 2.5e-4 FS, restarts the decimator for
 each, and prints the worst error of every valid word against 32768 (1 + x),
-in 10-bit LSBs (``near_zero_lsb``), with the input where it occurred. It runs
-48 words for each input by default.
+in 10-bit LSBs (``near_zero_lsb``), with the input where it occurred, and the
+largest comparator input that the model saw over the sweep
+(``state_peak_v``). It runs 48 words for each input by default.
 
 ``flow/run_flow.sh`` takes the block through the stock sky130hd flow in
 ``build/flow`` and prints ``route_violations`` from the detailed router,

@@ -528,3 +528,17 @@ falls to 40 dB, at which the integrator leaks 0.3% a cycle. The same
 crossing then reads 72.5 dB and 0.894 LSB with a clamp of 0.95 V, and the
 three sign-off corners read the same figures as before, because their loop
 never reached the old clamp.
+
+7.6 Dither fault that gave no figure
+------------------------------------
+
+In the first CI run with the dither, the planted counter fault was not
+counted as caught: the block bench found the dither's edge with a ``meas
+when``, which ngspice fails when the line never crosses, so the model bench
+stopped with an error and near_zero_words had no value to fail. The bench now
+reads the line's least and greatest level in phase 1 instead, and reads the
+step whether or not the line moved. With the fault applied it gives
+dither_edge = 0 and a step of 7.7 uV (``signoff sim`` of the block bench at
+tt on a patched copy), so the model runs without dither and the row fails
+on its figure.
+
