@@ -25,13 +25,16 @@ MODEL_PARAMS ?= tests/cases/model_typical.params
 model:
 	env PYTHONPATH=python $(PYTHON) -m angmod.model_bench --params $(MODEL_PARAMS) --out build/model
 
-# Drawn integrator, written to build/layout
+# Drawn blocks, one script a cell, written to build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS   := $(patsubst layout/%.tcl,%,$(wildcard layout/angmod_*.tcl))
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/*.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/angmod_integrator.tcl > magic.log 2>&1
-	@test -s build/layout/angmod_integrator.gds || { cat build/layout/magic.log; echo "ERROR no GDS written"; exit 1; }
+	rm -f build/layout/*.mag build/layout/*.gds build/layout/*.lef
+	@status=0; for cell in $(CELLS); do \
+	  ( cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$cell.tcl > $$cell.log 2>&1 ); \
+	  test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; echo "ERROR no GDS written for $$cell"; status=1; }; \
+	done; exit $$status
 
 # Datasheet curves from the last whole run (make test), with matplotlib in an
 # environment of its own; RUN names that run on every plot
