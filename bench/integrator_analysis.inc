@@ -6,6 +6,10 @@
 set num_threads=1
 set failed = 0
 
+* Every operating point must hold its differential target within 1 mV, and
+* the bench's post script refuses one that came from source stepping or a
+* transient, which have given false points here.
+
 * Margins and operating point in phase 2 (state 0), then phase 1 (state 1).
 * Results are kept in variables because each analysis opens a new plot.
 foreach state 0 1
@@ -31,6 +35,10 @@ foreach state 0 1
   end
   if cmerr > 5m
     echo "ERROR output common mode $&cm V is not within 5 mV of vcm (state $state)"
+    set failed = 1
+  end
+  if abs(diff) > 1m
+    echo "ERROR differential output $&diff V is over 1 mV off 0 V (state $state)"
     set failed = 1
   end
 
@@ -138,6 +146,11 @@ foreach level 0.6 -0.6 0.63 -0.63
   echo "info: output $&diff V differential at $&cm V common mode"
   if cmerr > 5m
     echo "ERROR output common mode $&cm V is not within 5 mV of vcm (differential $level V)"
+    set failed = 1
+  end
+  let differr = abs(diff - $level)
+  if differr > 1m
+    echo "ERROR differential output $&diff V is over 1 mV off $level V"
     set failed = 1
   end
   ac dec 1 1 10

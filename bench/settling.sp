@@ -14,8 +14,6 @@
 .param stretch1 = 1
 .param stretch2 = 1
 .param xin = -0.95
-.param vinp = {0.9 + xin*0.45}
-.param vinn = {0.9 - xin*0.45}
 .param t_rise1 = {period/2}
 .param t_fall1 = {t_rise1 + stretch1*period/2}
 .param t_rise2 = {t_fall1 + stretch2*period/2}
@@ -32,8 +30,8 @@ rbias vdd ibias 100meg
 cbias vdd ibias 1p
 
 * Input, reference and common mode through their source impedances
-vinp  inp_s  0 {vinp}
-vinn  inn_s  0 {vinn}
+vinp  inp_s  0 {0.9 + {xin}*0.45}
+vinn  inn_s  0 {0.9 - {xin}*0.45}
 vrefp refp_s 0 1.35
 vrefn refn_s 0 0.45
 vcm   vcm_s  0 0.9
@@ -76,10 +74,12 @@ xdither vdd 0 p1 p2 refp refn sum_p sum_n angmod_dither
 .control
 set num_threads=1
 let half = $&vdd_c/2
+let edge = $&vdd_c/20
 let tstop = 10.5*$&period_c + 50n
 let results = vector(6)
 let extremes = vector(4)
 let dither = vector(2)
+let phase1 = vector(2)
 let run = 0
 
 * Start the CMFB at its balance
@@ -109,10 +109,19 @@ while run lt 2
     echo "ERROR p2 did not open after p1"
     quit 1
   end
-  meas tran m_botp find v(xint.botp) at=$&t_p1
-  meas tran m_topp find v(xint.topp) at=$&t_p1
-  meas tran m_botn find v(xint.botn) at=$&t_p1
-  meas tran m_topn find v(xint.topn) at=$&t_p1
+
+  * Sampled charge
+  * It is read once p1 and p1d have opened and their switch charge has
+  * settled, just before p2 starts to close.
+  meas tran t_sampled when v(p2)=$&edge rise=1 td=$&t_p1
+  if t_sampled lt t_p1
+    echo "ERROR p2 did not close after p1"
+    quit 1
+  end
+  meas tran m_botp find v(xint.botp) at=$&t_sampled
+  meas tran m_topp find v(xint.topp) at=$&t_sampled
+  meas tran m_botn find v(xint.botn) at=$&t_sampled
+  meas tran m_topn find v(xint.topn) at=$&t_sampled
   meas tran m_outp find v(outp) at=$&t_p2
   meas tran m_outn find v(outn) at=$&t_p2
   let t_before = $&t_rise1_c
@@ -141,6 +150,33 @@ while run lt 2
     let results[4] = (m_botp0 - m_topp0) - (m_botn0 - m_topn0)
   end
   if run = 0
+
+    * Decision input against the settled state
+    * The comparator fires on p1's second rise. Its input is read from just
+    * before that edge until 10 ns after it, beyond the slowest decision.
+    meas tran t_decide when v(p1)=$&half rise=2
+    if t_decide lt t_p2
+      echo "ERROR p1 did not rise after the integration step"
+      quit 1
+    end
+    let settled = m_outp - m_outn
+
+    * Phase-1 state step
+    * The second phase 1 has no dither edge, so the state's move from just
+    * before p1 rises to the end of a normal phase 1 is what phase 1 itself
+    * does: bottom-plate coupling, kickback and the CMFB refresh.
+    let t_held = t_decide - 1n
+    let t_late = t_decide + $&period_c/2 - 40n
+    meas tran m_heldp find v(outp) at=$&t_held
+    meas tran m_heldn find v(outn) at=$&t_held
+    meas tran m_latep find v(outp) at=$&t_late
+    meas tran m_laten find v(outn) at=$&t_late
+    let phase1[0] = 1000*abs((m_latep - m_laten) - (m_heldp - m_heldn))
+    let seen = (v(outp) - v(outn))/settled
+    let t_from = t_decide - 2n
+    let t_to = t_decide + 10n
+    meas tran m_seen min seen from=$&t_from to=$&t_to
+    let phase1[1] = m_seen
     meas tran out_max max v(outp) from=$&t_p1 to=$&t_p2
     meas tran out_min min v(outp) from=$&t_p1 to=$&t_p2
     meas tran outn_max max v(outn) from=$&t_p1 to=$&t_p2
@@ -172,6 +208,10 @@ echo "dither_change_v = $&dither_step"
 echo "dither_error_pct = $&dither_error"
 echo "dither_delay_ns = $&dither_delay"
 echo "out_low_v = $&out_low"
+let hold_step = phase1[0]
+let decision_ratio = phase1[1]
+echo "hold_step_mv = $&hold_step"
+echo "decision_ratio = $&decision_ratio"
 rusage time
 .endc
 

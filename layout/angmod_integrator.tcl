@@ -167,7 +167,7 @@ proc draw_angmod_integrator {} {
         paint::port $net metal2 $x 5.8
     }
     set cm_pin_y [expr {$cm_y + 0.7}]
-    foreach {net x cm_pin track} {p1 4.0 27.3 1.0 p1b 5.2 28.5 0.0 p2 8.8 29.7 -1.0 p2b 10.0 30.9 -2.0} {
+    foreach {net x cm_pin track} {p1 4.0 29.7 1.0 p1b 5.2 30.9 0.0 p2 8.8 27.3 -1.0 p2b 10.0 28.5 -2.0} {
         set x_cm [expr {$cm_x + $cm_pin}]
         foreach {xdrop ytop} [list $x $pin_y $x_cm $cm_pin_y] {
             rect metal2 [expr {$xdrop - 0.15}] $track [expr {$xdrop + 0.15}] $ytop

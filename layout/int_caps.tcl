@@ -37,8 +37,12 @@ proc draw_int_caps {} {
 
     # trunks under the dummy columns
     set xright     [expr {$x0 + 5 * $pitchx}]
-    set trunk      [list topp 7.3 sum_p 6.7 botp 6.1 botn 5.5 sum_n 4.9 topn 4.3 \
+    # Grounded trunks part the bottom-plate pair from the summing nodes. With
+    # botp beside sum_p and botn beside sum_n, phase 1's bottom-plate swing
+    # stepped the held state by about 10 mV.
+    set trunk      [list topp 7.3 sum_p 6.7 botp 5.5 botn 4.9 sum_n 3.7 topn 3.1 \
         outp [expr {$xright + 0.6}] outn [expr {$xright + 1.2}]]
+    set shields    {6.1 4.3}
 
     # units
     set tracks [dict create]
@@ -157,6 +161,15 @@ proc draw_int_caps {} {
             [expr {$xtrunk + 0.15}] [expr {[lindex $ys end] + 0.2}]
     }
 
+    # shields from the substrate pin to the top track
+    set ytracks {}
+    dict for {net ys} $trunky { lappend ytracks {*}$ys }
+    set yshield [expr {[tcl::mathfunc::max {*}$ytracks] + 0.2}]
+    foreach x $shields {
+        rect metal1 [expr {$x - 0.15}] 0.35 [expr {$x + 0.15}] $yshield
+        paint::via via1 $x 0.5
+    }
+
     # substrate pin under the dummy row
     paint::pin vss $x0 0 [expr {$width - $x0}] 1.0
 
@@ -202,10 +215,10 @@ proc draw_int_cmfb {} {
 
     # switch columns, upper half devices first
     set columns {
-        {19.40 XMN6 XMP6 XMN8 XMP8 p1}
-        {20.98 XMN2 XMP2 XMN4 XMP4 p2}
-        {22.56 XMN5 XMP5 XMN7 XMP7 p1}
-        {24.14 XMN1 XMP1 XMN3 XMP3 p2}
+        {19.40 XMN6 XMP6 XMN8 XMP8 p2}
+        {20.98 XMN2 XMP2 XMN4 XMP4 p1}
+        {22.56 XMN5 XMP5 XMN7 XMP7 p2}
+        {24.14 XMN1 XMP1 XMN3 XMP3 p1}
     }
     set xlast    [lindex $columns end 0]
     set xdummy   13.6
@@ -216,8 +229,8 @@ proc draw_int_cmfb {} {
     set xisland  10.015
 
     # rails and their bottom pins
-    set rails {vdd 26.1 p1 27.3 p1b 28.5 p2 29.7 p2b 30.9 vcm 32.1 vss 33.3}
-    set gateline {p1 6.4 p2 6.9 p1b 0.75 p2b -0.75}
+    set rails {vdd 26.1 p2 27.3 p2b 28.5 p1 29.7 p1b 30.9 vcm 32.1 vss 33.3}
+    set gateline {p2 6.4 p1 6.9 p2b 0.75 p1b -0.75}
 
     # source and drain tracks between the rows, upper half
     set track {ibias 2.5 vcm 2.5 rcp 3.0 cmfb 3.5 outp 4.0 rop 4.5}
@@ -275,7 +288,7 @@ proc draw_int_cmfb {} {
     capcm::axisvia via1 $xdummy 0.75
     capcm::axisvia via1 $xdummy -0.7
     capcm::axisvia via1 [expr {$xdummy + 0.79}] 0
-    capcm::axis metal2 [expr {$xdummy - 0.2}] 0.6 [expr {[dict get $rails p1b] + 0.2}] 0.9
+    capcm::axis metal2 [expr {$xdummy - 0.2}] 0.6 [expr {[dict get $rails p2b] + 0.2}] 0.9
     capcm::axis metal2 [expr {$xdummy + 0.59}] -0.15 [expr {[dict get $rails vss] + 0.2}] 0.15
     capcm::axis metal2 [expr {$xcmfb - 0.2}] -0.85 [expr {$xdummy + 0.2}] -0.55
     capcm::axisvia via2 $xcmfb -0.7
@@ -336,12 +349,12 @@ proc draw_int_cmfb {} {
         [expr {[dict get $rails vss] + 0.2}] [expr {$ynmos + 0.15}]
 
     # gate lines
-    foreach {net xa} [list p1 [expr {$x1 - 0.2}] p2 [expr {$x2 - 0.2}]] {
+    foreach {net xa} [list p2 [expr {$x1 - 0.2}] p1 [expr {$x2 - 0.2}]] {
         set y [dict get $gateline $net]
         capcm::twin metal2 $xa [expr {$y - 0.15}] [expr {[dict get $rails $net] + 0.2}] \
             [expr {$y + 0.15}]
     }
-    capcm::axis metal2 [expr {$x2 - 0.2}] -0.9 [expr {[dict get $rails p2b] + 0.2}] -0.6
+    capcm::axis metal2 [expr {$x2 - 0.2}] -0.9 [expr {[dict get $rails p1b] + 0.2}] -0.6
 
     # rails
     set ybottom [expr {1.2 - $mid}]
@@ -350,8 +363,8 @@ proc draw_int_cmfb {} {
             vdd     {set ends [list [expr {-$ypmos}] $ypmos [expr {$mid - 1.25}]]}
             vss     {set ends [list $ybottom $ynmos 0 [expr {-$ynmos}]]}
             vcm     {set ends [list $ybottom [dict get $track vcm] [expr {-[dict get $track vcm]}]]}
-            p1b     {set ends [list $ybottom 0.75]}
-            p2b     {set ends [list $ybottom -0.75]}
+            p2b     {set ends [list $ybottom 0.75]}
+            p1b     {set ends [list $ybottom -0.75]}
             default {set ends [list $ybottom [dict get $gateline $net] [expr {-[dict get $gateline $net]}]]}
         }
         set ends [lsort -real $ends]
