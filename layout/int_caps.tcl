@@ -166,7 +166,8 @@ proc draw_int_caps {} {
     dict for {net ys} $trunky { lappend ytracks {*}$ys }
     set yshield [expr {[tcl::mathfunc::max {*}$ytracks] + 0.2}]
     foreach x $shields {
-        rect metal1 [expr {$x - 0.15}] 0.35 [expr {$x + 0.15}] $yshield
+        rect metal1 [expr {$x - 0.15}] 0.5 [expr {$x + 0.15}] $yshield
+        rect metal1 [expr {$x - 0.25}] 0.25 [expr {$x + 0.25}] 0.75
         paint::via via1 $x 0.5
     }
 
