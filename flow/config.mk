@@ -8,7 +8,8 @@ SC_HD_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export DESIGN_NAME        = angmod_sinc2
 export PLATFORM           = sky130hd
-export VERILOG_FILES      = $(ANGMOD_ROOT)/rtl/angmod_sinc2.sv
+export VERILOG_FILES      = $(ANGMOD_ROOT)/rtl/angmod_clock_gate.sv \
+                            $(ANGMOD_ROOT)/rtl/angmod_sinc2.sv
 export SDC_FILE           = $(ANGMOD_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

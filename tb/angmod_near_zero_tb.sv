@@ -1,8 +1,9 @@
 //------------------------------------------------------------------------------
 // angmod_near_zero_tb.sv    Worst decimated word over a DC sweep
 //------------------------------------------------------------------------------
-// Usage: iverilog -g2012 -s angmod_near_zero_tb -o nz.vvp rtl/angmod_sinc2.sv
-//        model/angmod_model.sv tb/angmod_near_zero_tb.sv && vvp -n nz.vvp
+// Usage: iverilog -g2012 -s angmod_near_zero_tb -o nz.vvp rtl/angmod_clock_gate.sv
+//        rtl/angmod_sinc2.sv model/angmod_model.sv tb/angmod_near_zero_tb.sv
+//        && vvp -n nz.vvp
 //        +params=FILE +seed=N [+words=N]
 
 `timescale 1ns / 1ps

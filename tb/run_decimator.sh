@@ -9,7 +9,7 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 work=$root/build/decimator
 model=${ANGMOD_MODEL:-$root/model/angmod_model.sv}
-rtl=$root/rtl/angmod_sinc2.sv
+rtl=("$root/rtl/angmod_clock_gate.sv" "$root/rtl/angmod_sinc2.sv")
 
 [ -f "$model" ] || { echo "ERROR no model source at $model"; exit 1; }
 command -v iverilog > /dev/null || { echo "ERROR iverilog not found"; exit 1; }
@@ -20,7 +20,7 @@ mkdir -p "$work"
 # The figure must appear exactly once as an integer, or the bench fails.
 run() {
   local top=$1 figure=$2 line
-  iverilog -g2012 -s "$top" -o "$work/$top.vvp" "$rtl" "$model" "$root/tb/$top.sv" \
+  iverilog -g2012 -s "$top" -o "$work/$top.vvp" "${rtl[@]}" "$model" "$root/tb/$top.sv" \
     > "$work/$top.build.log" 2>&1 \
     || { cat "$work/$top.build.log"; echo "ERROR $top did not compile"; return 1; }
   vvp -n "$work/$top.vvp" > "$work/$top.log" 2>&1 \

@@ -26,6 +26,7 @@ MODEL       = "model/angmod_model.sv"
 TESTBENCH   = "tb/angmod_model_tb.sv"
 NEAR_ZERO   = "tb/angmod_near_zero_tb.sv"
 DECIMATOR   = "rtl/angmod_sinc2.sv"
+CLOCK_GATE  = "rtl/angmod_clock_gate.sv"
 
 PARAMETERS = (
     "vref_v", "cap_ratio", "dc_gain_db", "slew_v_per_s", "tau_s", "phase_s",
@@ -188,10 +189,10 @@ def write_spectrum(path, spectrum_, dbfs, measurement):
 #---------------------------------------------------------------- near-zero words
 
 def near_zero(folder, params_path):
-    missing = [path for path in (NEAR_ZERO, DECIMATOR) if not os.path.isfile(os.path.join(ROOT, path))]
+    missing = [path for path in (NEAR_ZERO, DECIMATOR, CLOCK_GATE) if not os.path.isfile(os.path.join(ROOT, path))]
     if missing:
         raise BenchError(f"near-zero sweep not run: {', '.join(missing)} not in the tree")
-    image = compile_testbench(folder, [MODEL, DECIMATOR, NEAR_ZERO], "near_zero")
+    image = compile_testbench(folder, [MODEL, CLOCK_GATE, DECIMATOR, NEAR_ZERO], "near_zero")
     output = run(["vvp", "-n", image, f"+params={params_path}", "+seed=1"], folder, "near_zero.log",
                  SWEEP_LIMIT_S)
     found = []
