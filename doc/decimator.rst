@@ -13,6 +13,47 @@ combs at the strobe form the word. The integrators wrap modulo 2^17, which the
 combs undo because no word exceeds 65536. Each word is the sum of 511
 consecutive bits weighted by the triangle 1, 2, ..., 256, ..., 2, 1.
 
+The registers that load once a word run on two gated clocks. Each gated clock
+comes from the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1), a
+latch that is open while clk is low followed by an AND gate, placed through
+the wrapper ``rtl/angmod_clock_gate.sv``. Icarus simulates the wrapper's latch
+and AND gate, and synthesis, where SYNTHESIS is defined, places the kit cell.
+The copy clock pulses at the edge before each strobe edge, while the counter
+reads 255, and loads a copy of the second integral with the integrator's next
+value. That value is what the integrator holds while the strobe is high, so
+the words and their timing are the same as with combs on the running
+integral. The word clock pulses at the strobe edge and loads the previous
+copy, the first comb's previous output, the word and the primed flag. The
+combs subtract registers that change twice a word, at the copy edge and at
+the strobe edge, so their adders stay still for the other 254 clocks.
+
+The strobe and valid stay on the free-running clock. The strobe enables the
+word clock, so it cannot itself be held by that clock. A valid register on
+the word clock would only be clocked while the strobe is high, so it could
+only ever load 1 and would stay high after the first word.
+
+The routed block holds 113 flip-flops on the three clocks listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Pulses
+     - Flip-flops
+     - Registers
+   * - clk
+     - every clock
+     - 44
+     - integral1 (17), integral2 (17), phase (8), strobe, valid
+   * - Copy clock
+     - edges 256 k
+     - 17
+     - integral2_copy
+   * - Word clock
+     - edges 256 k + 1
+     - 52
+     - integral2_last (17), comb1_last (17), word (17), primed
+
 2. Ports
 ========
 
@@ -127,7 +168,15 @@ The constraints and the corners of the flow (``flow/constraint.sdc`` and
      - 0.1 ns
 
 The release of rst_n is timed as recovery and removal against clk. Its
-assertion needs no clock.
+assertion needs no clock. The enable of each clock gate is timed against the
+gate's clock pin by the cell's own setup and hold checks.
+
+The clock tree is built from clkbuf_2 cells without latency balancing,
+because the stock tree of clkbuf_16 cells, delay buffers and dummy loads
+drew more than half of the block's power. The gated clocks then reach their
+registers later than the free-running clock (about 0.35 ns at the fast
+corner and 1.5 ns at the slow one), and the flow adds hold buffers on the
+paths from the integrators into the copy.
 
 6. Verification
 ===============
@@ -163,7 +212,64 @@ largest comparator input that the model saw over the sweep
 ``flow/run_flow.sh`` takes the block through the stock sky130hd flow in
 ``build/flow`` and prints ``route_violations`` from the detailed router,
 ``setup_slack_ns`` and ``hold_slack_ns`` from the final report (worst over
-both corners, derated) and ``power_uw``. The power is computed in a separate
-OpenROAD session on the routed block with its extracted parasitics and the
-typical Liberty (tt, 25 C, 1.80 V), with bit_in toggling at every clock, which
-is the pattern near 0 FS, and activity propagated from there.
+both corners, derated), and the power figures of section 7.
+
+7. Power
+========
+
+The power is computed from the activity of the routed netlist. The flow
+script simulates the final netlist in Icarus with the kit's functional cell
+models, driven by the real-number model at a DC input, and records a VCD of
+the block over 16 words from the third strobe after reset. A separate
+OpenROAD session reads the routed database, its extracted parasitics, the
+typical Liberty (tt, 25 C, 1.80 V) and the VCD, and reports the total. The
+script fails when a netlist word is more than 256 counts from 32768 (1 + x),
+when a word is missing, or when the VCD annotates less than 98 % of the
+pins. The script prints the power at 0 FS (``power_zero_uw``) and at +0.5 FS
+(``power_half_uw``), and the larger of the two as ``power_uw``. The project
+holds ``power_uw`` to 5 uW (row decimator_power_budget), the decimator's share
+of a converter of about 20 uW.
+
+Note that the cell models give the flip-flops a unit delay and the gates
+none, so glitches in the adders are not counted.
+
+The figures of ``make flow`` are listed below. ``signoff sim
+signoff/angmod.toml decimator decimator_flow --corner tt`` reads the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Power
+   * - 0 FS
+     - 3.80 uW
+   * - +0.5 FS
+     - 3.85 uW
+
+The split at +0.5 FS, from the same session with ``report_power
+-instances``, is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Power
+   * - integral2 flip-flops
+     - 0.92 uW
+   * - integral1 flip-flops
+     - 0.76 uW
+   * - Clock buffers, five on clk and eight on the gated clocks
+     - 0.69 uW
+   * - Adders, counter, output logic and port buffers
+     - 0.61 uW
+   * - phase flip-flops
+     - 0.39 uW
+   * - Hold buffers
+     - 0.30 uW
+   * - strobe and valid flip-flops, clock gates
+     - 0.14 uW
+   * - Registers on the gated clocks
+     - 0.03 uW
+
+The 44 flip-flops on clk draw 2.2 uW, more than half of the total. Before the
+gating, 96 flip-flops on clk read 13.1 uW with the flow's default activity.

@@ -542,3 +542,55 @@ dither_edge = 0 and a step of 7.7 uV (``signoff sim`` of the block bench at
 tt on a patched copy), so the model runs without dither and the row fails
 on its figure.
 
+8. Decimator
+============
+
+8.1 Clock gate that did not elaborate
+-------------------------------------
+
+The first synthesis with the clock gate stopped in Yosys's slang front end
+with "expected a declaration name". The wrapper had named the kit cell's
+instance ``cell``, which is a keyword of SystemVerilog configurations, and
+Icarus had accepted it because it reads the other branch of the wrapper. The
+instance is now named ``gate``, and the netlist holds both dlclkp cells.
+
+8.2 Clock tree of the gated decimator
+-------------------------------------
+
+With the combs, the copy and the word on gated clocks, the power fell only
+from 13.1 uW (96 flip-flops on clk, the flow's default activity) to 6.20 uW
+at 0 FS and 6.23 uW at +0.5 FS from the routed netlist's activity, against a
+budget of 5 uW. The clock group alone drew 3.35 uW. The flow's tree on clk
+was made of clkbuf_16 cells, with three more as delay buffers to balance
+the gated subtrees and dummy loads, and each of those cells drew 0.2 to
+0.3 uW at 1.024 MHz. Three trees were tried, each through ``make flow``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - Hold buffers
+     - 0 FS
+     - +0.5 FS
+   * - Stock, clkbuf_16 with latency balancing
+     - 5
+     - 6.20 uW
+     - 6.23 uW
+   * - clkbuf_2, latency balancing, no dummy load
+     - 6
+     - 3.89 uW
+     - 3.91 uW
+   * - clkbuf_2, no balancing, no dummy load
+     - 41
+     - 3.80 uW
+     - 3.85 uW
+   * - clkbuf_4, no balancing, no dummy load
+     - 24
+     - 3.85 uW
+     - 3.90 uW
+
+Without balancing, the gated clocks arrive late and hold buffers are needed
+on the paths from the integrators into the copy, which switch every clock
+and draw 0.30 uW. With balancing, the delay buffers on clk draw more than
+that. The flow now uses clkbuf_2 without balancing. No further lever (a
+rippled first integrator, narrower registers) was needed.

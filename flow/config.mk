@@ -24,3 +24,12 @@ export HOLD_SLACK_MARGIN  = 0.1
 # Floorplan
 export CORE_UTILIZATION   = 40
 export PLACE_DENSITY      = 0.60
+
+# Clock tree
+# The stock tree of clkbuf_16 cells and balancing delay buffers drew about half
+# of the block's power. Small buffers without latency balancing cost fewer hold
+# buffers than they save.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2 \
+                  -sink_clustering_size 50 -sink_clustering_max_diameter 200 \
+                  -no_insertion_delay -dont_use_dummy_load
