@@ -11,6 +11,7 @@
 .param idm   = 0
 .param vcmac = 0
 .param icmac = 0
+.csparam mismatch_on = {MC_MM_SWITCH}
 
 vdd vdd 0 {vdd}
 

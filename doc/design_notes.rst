@@ -594,3 +594,95 @@ on the paths from the integrators into the copy, which switch every clock
 and draw 0.30 uW. With balancing, the delay buffers on clk draw more than
 that. The flow now uses clkbuf_2 without balancing. No further lever (a
 rippled first integrator, narrower registers) was needed.
+
+9. Repairs for the whole drawn modulator
+========================================
+
+9.1 Held state stepped by the bottom plates
+-------------------------------------------
+
+The held differential state moved by 11 to 16 mV over phase 1. In the
+extracted integrator each Cs bottom plate coupled 3.6 fF to its own summing
+node and 1.3 fF to the other. The capacitor block's metal1 trunks ran in the
+order topp, sum_p, botp, botn, sum_n, topn, so botp lay 0.3 um from sum_p and
+botn 0.3 um from sum_n over the height of the array, and the bottom plates'
+swing of up to 1.76 V differential in phase 1 reached the floating summing
+nodes. Two grounded trunks now part the bottom-plate pair from the summing
+nodes, and each bottom plate couples 1.55 fF to its own summing node and
+1.30 fF to the other (extracted integrator).
+
+The settling bench reads the step over its second phase 1, which has no
+dither edge, from just before p1 rises to 40 ns before a normal phase 1
+ends. The table below gives it before and after the repair (with the CMFB
+change of section 9.2 in the second column), on the extracted integrator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 12.7 mV
+     - 1.15 mV
+   * - ss_cold
+     - 11.0 mV
+     - 1.01 mV
+   * - ff_hot
+     - 14.8 mV
+     - 1.77 mV
+
+The step is held to 2 mV by the row hold_step.
+
+9.2 Comparator input halved at the decision
+-------------------------------------------
+
+The comparator fires as p1 rises, and the CMFB's refresh capacitors were
+joined to the outputs by p1 at the same edge. Their share of charge and the
+comparator's kickback cut the differential input at the decision to 0.74 to
+0.78 of the settled state (settling bench, -0.64 V state, extracted
+integrator, three corners). The CMFB now refreshes in phase 1 and shares in
+phase 2, so nothing is switched onto outp and outn at the decision, and the
+dummy on cmfb moved to p2b with the share switches. The layout kept every
+shape, and only the clock rails of the CMFB block and their bus connections
+changed names. The least input over the 12 ns around the decision is now
+0.904 to 0.924 of the settled state, which is what the comparator's own
+kickback leaves. The row decision_input holds it to 0.9.
+
+Sharing in phase 2 loads the OTA during integration, so the integration
+error at ss_cold rose from 1.0e-3 % to 0.028 % (0.035 % at +0.22 FS), and to
+0.081 % at ff_hot, where no row applies. The specification's 0.1 % still
+holds at ss_cold.
+
+9.3 CMFB switches at the slow corner
+------------------------------------
+
+The CMFB switches (0.42/0.15 um, LVT NMOS with PMOS) reach about 2.4 MOhm at
+0.9 to 1.0 V at ss_cold, so the 50 fF refresh capacitors settle with a
+120 ns time constant, four of them in a phase. A remainder only delays the
+common-mode loop by a cycle or two, and wider switches would put more
+channel charge on cmfb, so the sizes were kept and the cell's comment now
+gives these figures. Start-up runs under mismatch as the row
+startup_mismatch (10 samples at ss_cold). A single run at ss_cold settles in
+20.3 us.
+
+9.4 Fallback operating points in the loop bench
+-----------------------------------------------
+
+The loop bench checked only the output common mode of each operating point.
+It now also fails when the differential output is more than 1 mV off its
+target, and a post script (``python/angmod/op_check.py``) fails the run when
+ngspice's log shows source stepping or a transient operating point. Gmin
+stepping is accepted, because it ends on the full circuit at ngspice's own
+tolerance. At ff_hot and 1.62 V the bench converges by true gmin stepping
+with 3e-12 V of differential output.
+
+9.5 Sampling error read inside the edge
+---------------------------------------
+
+The sampled charge was read at p1's 50 % falling crossing, inside the
+switch-charge transient of the edge. It is now read where p2 first rises
+past 5 % of the supply after p1 has fallen, when both p1 and p1d are open.
+The settling bench also runs at ss_cold with the positive input at 1.0 V
+(+0.222 FS), where the input transmission gate is weakest. The sampling error
+there is 2.2e-3 %, against 5.1e-5 % at -0.95 FS (row settle_sampling_weak).

@@ -268,3 +268,85 @@ unless the entry says otherwise.
        it.
      - the modulator, offset, start-up and agreement benches; the CI wall
        time in the README
+
+4. Review of the signed-off project
+===================================
+
+The signed-off project was read again before the rest of the modulator was
+drawn, as a designer reads netlists and benches, and its modulator bench was
+rerun at corners and inputs outside the project's own set. The plan for the
+whole drawn modulator and the converter's power was read against the
+specification at the same time. The table below lists the findings that this
+work covers. Every run named here is the CI run given in the README's results
+table unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The comparator fires as p1 rises, the edge at which the CMFB's
+       refresh capacitors were joined to outp and outn. With the comparator's
+       kickback the decision saw 0.74 to 0.78 of the settled state.
+     - medium
+     - The CMFB refreshes in phase 1 and shares in phase 2 (design notes,
+       section 9.2).
+     - row decision_input (settling bench, every corner, at least 0.9)
+   * - N2
+     - The loop bench checked only the output common mode, and a false
+       operating point from a fallback could pass it.
+     - medium
+     - The bench fails on a differential output more than 1 mV off its
+       target, and its post script fails a run whose operating point came
+       from source stepping or a transient (design notes, section 9.4).
+     - integrator_loop at every corner, ff_hot at 1.62 V and the mismatch
+       samples
+   * - N3
+     - Each Cs bottom plate coupled 2.3 fF more to its own summing node than
+       to the other, which stepped the held state by 11 to 16 mV in phase 1.
+     - medium
+     - Grounded trunks between the bottom-plate and summing-node trunks of
+       the capacitor block (design notes, section 9.1).
+     - row hold_step (settling bench, every corner, at most 2 mV)
+   * - N4
+     - The CMFB switches reach about 2.4 MOhm at ss_cold, the cell's comment
+       on them was stale, and start-up never ran under mismatch.
+     - medium
+     - Sizes kept with the reason in the cell (design notes, section 9.3).
+     - row startup_mismatch (10 samples at ss_cold)
+   * - N5
+     - The sampled charge was read inside p1's edge transient, and no input
+       visited the transmission gate's weakest level near 1.0 V a side.
+     - low
+     - Read where p2 starts to rise; an input of +0.222 FS at ss_cold
+       (design notes, section 9.5).
+     - rows settle_sampling and settle_sampling_weak
+   * - P1
+     - A valid flag on the gated clock is only ever loaded with 1, so it
+       sticks high after the second word.
+     - high
+     - valid and the strobe stay on the free-running clock (decimator
+       document, section 1).
+     - rows decimator_bench and decimator_reset
+   * - P2
+     - Gating the once-a-word registers alone leaves the combs fed from the
+       live second integral, so they switch every cycle and the decimator
+       misses its budget.
+     - high
+     - The combs work on a copy of the second integral that a gated
+       register loads once a word, and the clock tree uses small buffers
+       (design notes, sections 8.1 and 8.2).
+     - row decimator_power_budget (from the bench's activity, at most
+       5 uW)
+   * - P3
+     - The converter's power was to come from the leaf benches, which leave
+       out the top's own clock and decision wiring.
+     - high
+     - The bench of the whole extracted top prints its power, and the
+       converter's figure is that at tt plus the decimator's.
+     - modulator_drawn at tt; the README's converter power

@@ -189,8 +189,8 @@ proc draw_angmod_modulator {} {
 
     #------------------------------------------------------------ references to the dither
     foreach {net yint ydither xstrap} [list \
-        refp 47.93 [expr {$dither_y + 15.35}] -11.0 \
-        refn 32.07 [expr {$dither_y + 2.1}]  -10.0] {
+        refp 47.93 [expr {$dither_y + 15.35}] -10.0 \
+        refn 32.07 [expr {$dither_y + 2.1}]  -11.0] {
         paint::stack $xstrap $yint 2 4
         top::m4v $xstrap [expr {$ydither - 0.2}] [expr {$yint + 0.35}]
         top::m4h $ydither [expr {$xstrap - 0.2}] [expr {$dither_x - 0.3}]
