@@ -9,12 +9,16 @@
 
 *------------------------------------------------------------- StrongARM latch
 
-* Tail switch
-XM0  tail clk vss vss sky130_fd_pr__nfet_01v8  W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ short common-mode droop
+* Tail switch, drawn as two halves about the axis
+XM0A tail clk vss vss sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 2 um in all, short common-mode droop
+XM0B tail clk vss vss sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 2 um in all, short common-mode droop
 
 * Input pair
-XM1  dp inp tail vss sky130_fd_pr__nfet_01v8   W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2.5 um2 for offset
-XM2  dn inn tail vss sky130_fd_pr__nfet_01v8   W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2.5 um2 for offset
+* Each input device is drawn as two halves in a cross-quad.
+XM1A dp inp tail vss sky130_fd_pr__nfet_01v8   W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um2 a pair for offset
+XM1B dp inp tail vss sky130_fd_pr__nfet_01v8   W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um2 a pair for offset
+XM2A dn inn tail vss sky130_fd_pr__nfet_01v8   W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um2 a pair for offset
+XM2B dn inn tail vss sky130_fd_pr__nfet_01v8   W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 um2 a pair for offset
 
 * Cross-coupled pair
 XM3  outp outn dp vss sky130_fd_pr__nfet_01v8  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 1 um2 for offset
@@ -52,18 +56,6 @@ XM19 pdb sp vdd vdd sky130_fd_pr__pfet_01v8    W=0.55 L=0.25 ad=0.16 as=0.16 pd=
 XM20 db d pdb vdd sky130_fd_pr__pfet_01v8      W=0.55 L=0.25 ad=0.16 as=0.16 pd=1.68 ps=1.68   $ about 20 fF load, slow is fine
 XM21 db sp vss vss sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM22 db d vss vss sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-*------------------------------------------------------------- Estimated wire loads
-
-CWT  tail 0 1f
-CWDP dp   0 2f
-CWDN dn   0 2f
-CWOP outp 0 3f
-CWON outn 0 3f
-CWSP sp   0 1f
-CWSN sn   0 1f
-CWD  d    0 3f
-CWDB db   0 3f
 
 .ends angmod_comparator
 
