@@ -88,9 +88,11 @@ proc comparator::dummy {kind w l x y} {
 
 #------------------------------------------------------------- Cell
 
-# The cell is mirrored about x = axis: the inp side (dp, outp, sp, db) is on
-# the left and the inn side (dn, outn, sn, d) on the right.
+# The cell is mirrored about x = axis, with the inp side (dp, outp, sp, db)
+# on the left and the inn side (dn, outn, sn, d) on the right.
 proc draw_angmod_comparator {} {
+    # Cell 17.2 x 27.2 um, origin at the lower left
+    #
     # Pin         edge     layer    position
     # inp         top      metal3   x = 7.635
     # inn         top      metal3   x = 9.565
@@ -99,20 +101,23 @@ proc draw_angmod_comparator {} {
     # d           bottom   metal2   x = 9.98
     # vdd         top      metal3   y = 24.7 to 26.3, full width
     # vss         bottom   metal3   y = 0 to 1.6, full width
+    #
+    # The vdd strip lies 0.9 um below the top edge, so that the input pins
+    # above it reach the edge. The inputs pass under it in metal2.
     namespace eval comparator {
         set width  17.2
-        set height 27.2
+        set height 28.0
         set axis   8.6
 
         #----------------------------------------------------- Rows
         set ydn 2.45
         set ydp 6.3
         set yp  9.625
-        set yn  13.6
-        set yb  18.09
-        set yt  22.16
-        set vdd_low  24.7
-        set vdd_high 26.3
+        set yn  14.4
+        set yb  18.89
+        set yt  22.96
+        set vdd_low  25.5
+        set vdd_high 27.1
     }
     foreach name {width height axis ydn ydp yp yn yb yt vdd_low vdd_high} {
         upvar #0 comparator::$name $name
@@ -256,9 +261,11 @@ proc draw_angmod_comparator {} {
     # clk to the precharge gates
     # clk is kept below the row, away from the crossing tracks above it,
     # because its coupling to outp and outn must match.
-    set yclkp [expr {$yp - [comparator::gate pfet 0.42]}]
+    set ypad [expr {$yp - [comparator::gate pfet 0.42]}]
+    set yclkp [expr {$yp - 1.2}]
     foreach dx {-5.59 -0.84 0.84 5.59} {
-        comparator::via1 [expr {$axis + $dx}] $yclkp h
+        comparator::m1 [expr {$axis + $dx}] $yclkp $ypad
+        comparator::via1 [expr {$axis + $dx}] $yclkp
     }
     comparator::m2 $yclkp [expr {$axis - 5.59}] [expr {$axis + 5.59}]
     comparator::via2 $axis $yclkp
@@ -268,7 +275,7 @@ proc draw_angmod_comparator {} {
     # nets cross once, on tracks between the rows.
     set ytop [expr {$yn - [comparator::gate nfet 2]}]
     set ybottom [expr {$yp + [comparator::gate pfet 0.42]}]
-    foreach {side track} {-1 11.5 1 11.0} {
+    foreach {side track} {-1 12.2 1 11.1} {
         set x [expr {$axis + $side * $xlatch}]
         comparator::m1 $x $ybottom $ytop
         comparator::via1 $x $track
@@ -277,7 +284,7 @@ proc draw_angmod_comparator {} {
         comparator::m2 $track $xfrom $x
     }
     foreach side {-1 1} {
-        comparator::m3 [expr {$axis + $side * $xout}] 8.0 [expr {$yn + 0.2}]
+        comparator::m3 [expr {$axis + $side * $xout}] 7.7 [expr {$yn + 0.2}]
     }
 
     #--------------------------------------------------------- Output inverters and SR latch
@@ -343,10 +350,10 @@ proc draw_angmod_comparator {} {
 
         # latch output from the cross-coupled pair
         set xlatch_out [expr {$axis + $side * $xout}]
-        comparator::via2 $xlatch_out 8.0
-        comparator::via2 $c 8.0
-        comparator::m2 8.0 $xlatch_out $c
-        comparator::m3 $c 4.45 8.0
+        comparator::via2 $xlatch_out 7.7
+        comparator::via2 $c 7.7
+        comparator::m2 7.7 $xlatch_out $c
+        comparator::m3 $c 4.45 7.7
         comparator::stack $c 4.45
 
         # ring ties to vss
