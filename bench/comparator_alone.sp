@@ -29,7 +29,7 @@ Rclk  clksrc clk 1k
 
 *------------------------------------------------------------- Inputs
 
-* Integrator outputs: 10 kOhm source, 100 fF load
+* Integrator outputs as a 10 kOhm source with a 100 fF load
 Vinp  inpsrc 0 PWL(0 {vcm+vfirst/2} {tstep} {vcm+vfirst/2} {tstep+1n} {vcm+vsecond/2})
 Vinn  innsrc 0 PWL(0 {vcm-vfirst/2} {tstep} {vcm-vfirst/2} {tstep+1n} {vcm-vsecond/2})
 Rinp  inpsrc inp 10k

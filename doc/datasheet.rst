@@ -427,8 +427,8 @@ of dummies, the OTA's input pair as a common-centroid quad, interdigitated
 current sources and a mirrored pair of summing nodes. It passes DRC
 (KLayout and Magic) and LVS (141 devices, 26 ports) and covers 14,593 um²
 in the same CI run. Its extraction adds 997 fF of wiring (design notes,
-section 6.5). The comparator, clock generator and
-dither are not drawn yet.
+section 6.5). The comparator is drawn as well (design notes, section 2.4).
+The clock generator and dither are not drawn yet.
 
 .. figure:: angmod_integrator_layout.png
 

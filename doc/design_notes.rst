@@ -40,6 +40,183 @@ An input pair of 2.5/1 um, tried to cut drain capacitance, showed 1.77 mV of
 hysteresis at ff_hot and failed the timing run. It was not traced further, and
 the pair stays at 5/0.5 um.
 
+2.4 Drawn comparator
+--------------------
+
+The comparator is drawn from the PDK's device generators as a cell of
+17.2 × 28.0 um, mirrored about its vertical axis, with the input pair as a
+cross-quad of halves between dummies. The notes below keep what the drawing
+taught.
+
+2.4.1 Unused gate contacts
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The generator draws a gate contact at both ends of every device. On the
+0.15 and 0.25 um devices a contact left unused is 0.067 um² of metal1, under
+the 0.083 um² of met1.6, which gave 17 errors in KLayout's deck and 51 in
+Magic's rules. Each unused contact is now widened away from the channel to
+0.29 × 0.29 um.
+
+2.4.2 Systematic offset from the clock trunk
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first cut the tail switch sat whole on the axis, with the clk trunk
+0.65 um to its left and a vss trunk to its right. The comparator_alone bench
+found an offset of 5.34 mV at tt on the extracted cell, against 0.00 mV on
+the schematic. Extraction gave clk 1.10 fF to outp and 0.62 fF to outn.
+Averaging every extracted capacitor with its mirror image removed the offset
+(0.003 mV), and averaging the clk capacitors alone left -1.18 mV, so the
+clock's coupling caused most of it.
+
+The tail switch is now two halves of W = 1 um mirrored about the axis, so
+that the tail and clk run up the axis and vss comes in from straps at both
+edges. The kit's two-finger device could not be used for this, because its
+generator places the two gate contacts on opposite sides. The offset fell to
+3.19 mV. The clk line of the precharge row still ran 0.85 um from the outp
+crossing track and 1.35 um from the outn one. It now joins the precharge
+gates from below the row, which left -1.17 mV.
+
+The final cell shows -1.21 mV at tt, -0.98 mV at ss_cold and -1.42 mV at
+ff_hot. Averaging only the supply capacitors brings the tt figure to
+-0.34 mV, so most of the rest comes from the two crossing tracks, one of
+which runs nearer the PMOS rings and the other nearer the NMOS rings.
+
+2.4.3 Energy at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table below compares the extracted capacitance of each node (the sum of
+every extracted capacitor on the net, couplings included) with the estimate
+that the schematic carried before the cell was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate
+     - Extracted
+   * - tail
+     - 1 fF
+     - 4.6 fF
+   * - dp, dn
+     - 2 fF
+     - 5.3 fF, 5.3 fF
+   * - outp, outn
+     - 3 fF
+     - 6.4 fF, 6.6 fF
+   * - sp, sn
+     - 1 fF
+     - 2.4 fF, 2.4 fF
+   * - d, db
+     - 3 fF
+     - 3.7 fF, 3.7 fF
+   * - pd, pdb
+     - none
+     - 0.6 fF, 0.6 fF
+
+In the first cut the energy per decision reached 345 fJ at ff_hot (worst of
+30 samples), against 282 fJ for the schematic with the estimates, so every
+ff_hot sample missed the 300 fJ stretch row. To find where the energy goes,
+the extracted capacitors of one group of nets at a time were removed from a
+single ff_hot sample of the first cut. The table below lists what each
+removal saved from its 342.6 fJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitors removed
+     - Energy
+     - Saving
+   * - every one on outp or outn
+     - 282.6 fJ
+     - 60.0 fJ
+   * - outp to outn only
+     - 327.2 fJ
+     - 15.4 fJ
+   * - outp and outn to vss only
+     - 327.3 fJ
+     - 15.3 fJ
+   * - outp and outn to vdd only
+     - 330.1 fJ
+     - 12.5 fJ
+   * - outp and outn to clk only
+     - 336.2 fJ
+     - 6.4 fJ
+   * - every one on dp or dn
+     - 318.7 fJ
+     - 23.9 fJ
+   * - every one on d or db
+     - 324.7 fJ
+     - 17.9 fJ
+   * - every one on sp or sn
+     - 329.2 fJ
+     - 13.4 fJ
+   * - every one on clk
+     - 333.4 fJ
+     - 9.2 fJ
+   * - every one on tail
+     - 339.1 fJ
+     - 3.5 fJ
+
+The latch outputs cost the most, because both start to discharge in every
+decision before one of them recovers. The two crossing
+tracks of the latch first ran side by side for 6.4 um at 0.22 um spacing.
+The upper rows were raised by 0.8 um to part them to 0.82 um, which cut the
+outp to outn coupling from 1.22 to 0.90 fF and the energy of a nominal
+ff_hot run (no mismatch) from 340.8 to 338.2 fJ. Taking clk to the
+precharge gates from below the row cut its coupling to outp from 0.79 to
+0.68 fF and the energy to 337.7 fJ.
+
+The drawn cell gives 339.6 fJ at ff_hot over 30 samples, so the stretch row
+stays missed. The outp and outn routing joins the cross-coupled pair, the
+precharge devices and the output inverters across three rows, and the cuts
+above recovered about 3 fJ of the 40 fJ that would be needed.
+
+2.4.4 Comparator bench on the extracted cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives the comparator bench over 30 samples at each corner on
+the extracted cell and on the schematic as it stood before the cell was
+drawn (one device a side in the input pair, estimated wire loads). Offset is
+the sigma of the samples, and resolve and energy are the worst sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset, extracted
+     - Offset, schematic
+     - Resolve, extracted
+     - Resolve, schematic
+     - Energy, extracted
+     - Energy, schematic
+   * - tt
+     - 3.72 mV
+     - 4.27 mV
+     - 2.59 ns
+     - 2.08 ns
+     - 254.5 fJ
+     - 213.8 fJ
+   * - ss_cold
+     - 3.75 mV
+     - 4.22 mV
+     - 4.86 ns
+     - 3.75 ns
+     - 195.2 fJ
+     - 164.3 fJ
+   * - ff_hot
+     - 3.76 mV
+     - 4.24 mV
+     - 1.76 ns
+     - 1.41 ns
+     - 339.6 fJ
+     - 282.3 fJ
+
+The lower offset sigma comes with the split input pair, whose four devices
+take other mismatch draws than the former two. The schematic with the split
+pair and no wire loads gives 3.58, 3.55 and 3.78 mV. The whole modulator at tt and +0.5 FS kept
+no capture misses with the extracted cell, and its mean error went from
+0.00020 to 0.00024 and its power from 14.60 to 14.66 uW.
+
 3. OTA and CMFB
 ===============
 

@@ -91,7 +91,7 @@ proc comparator::dummy {kind w l x y} {
 # The cell is mirrored about x = axis, with the inp side (dp, outp, sp, db)
 # on the left and the inn side (dn, outn, sn, d) on the right.
 proc draw_angmod_comparator {} {
-    # Cell 17.2 x 27.2 um, origin at the lower left
+    # Cell 17.2 x 28.0 um, origin at the lower left
     #
     # Pin         edge     layer    position
     # inp         top      metal3   x = 7.635
@@ -99,7 +99,7 @@ proc draw_angmod_comparator {} {
     # clk         bottom   metal2   x = 8.6
     # db          bottom   metal2   x = 7.22
     # d           bottom   metal2   x = 9.98
-    # vdd         top      metal3   y = 24.7 to 26.3, full width
+    # vdd         top      metal3   y = 25.5 to 27.1, full width
     # vss         bottom   metal3   y = 0 to 1.6, full width
     #
     # The vdd strip lies 0.9 um below the top edge, so that the input pins
@@ -222,7 +222,7 @@ proc draw_angmod_comparator {} {
     comparator::via2 $axis $yclk
     comparator::m3 $axis 2.3 $yclk
     comparator::via2 $axis 2.3
-    paint::vwire metal2 $axis 0.0 2.3 0.3
+    paint::vwire metal2 $axis 0.15 2.3 0.3
     paint::pin clk [expr {$axis - 0.15}] 0.0 [expr {$axis + 0.15}] 0.6
 
     set xlatch 3.215
@@ -374,7 +374,7 @@ proc draw_angmod_comparator {} {
     # d and db pins
     foreach {net side} {db -1 d 1} {
         set x [expr {$axis + $side * 1.38}]
-        paint::vwire metal2 $x 0.0 $ydn 0.3
+        paint::vwire metal2 $x 0.15 $ydn 0.3
         paint::pin $net [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] 0.6
     }
 
