@@ -64,7 +64,7 @@ proc draw_angmod_modulator {} {
     set compare_x  184.0
     set clockgen_y [expr {$row - 17.91}]
     set dither_y   [expr {$row - 21.65}]
-    set compare_y  [expr {$row - 27.2}]
+    set compare_y  [expr {$row - 28.0}]
     set left       -12.0
     set right      206.0
     set bottom     -52.0
@@ -204,7 +204,7 @@ proc draw_angmod_modulator {} {
     # side to the integrator's rail
     set vdd_low  [expr {$row - 1.6}]
     rect metal3 -8.6 $vdd_low [expr {$dither_x + 64.34}] $row
-    rect metal3 [expr {$dither_x + 64.0}] $vdd_low [expr {$compare_x + 0.5}] [expr {$compare_y + 26.3}]
+    rect metal3 [expr {$dither_x + 64.0}] $vdd_low [expr {$compare_x + 0.5}] [expr {$compare_y + 27.1}]
     rect metal3 -8.6 $vdd_low -7.0 73.8
     rect metal3 -8.6 72.2 0.0 73.8
 
