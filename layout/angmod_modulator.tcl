@@ -184,18 +184,21 @@ proc draw_angmod_modulator {} {
     # ibias column's end.
     paint::stack 148.9 28.5 2 3
     rect metal3 148.7 28.5 149.1 40.8
-    top::m3 40.6 148.7 154.8
-    paint::stack 154.6 40.6 2 3
+    top::m3 40.6 148.7 154.4
+    rect metal2 154.0 40.45 154.4 40.75
+    rect metal3 154.0 40.4 154.4 40.8
+    rect via2 154.06 40.46 154.34 40.74
 
     #------------------------------------------------------------ references to the dither
-    foreach {net yint ydither xstrap} [list \
-        refp 47.93 [expr {$dither_y + 15.35}] -10.0 \
-        refn 32.07 [expr {$dither_y + 2.1}]  -11.0] {
+    # refp drops 1.5 um out from the dither's edge, clear of its plates.
+    foreach {net yint ydither xstrap xdrop} [list \
+        refp 47.93 [expr {$dither_y + 15.35}] -10.0 [expr {$dither_x - 1.5}] \
+        refn 32.07 [expr {$dither_y + 2.1}]  -11.0 [expr {$dither_x - 0.5}]] {
         paint::stack $xstrap $yint 2 4
         top::m4v $xstrap [expr {$ydither - 0.2}] [expr {$yint + 0.35}]
-        top::m4h $ydither [expr {$xstrap - 0.2}] [expr {$dither_x - 0.3}]
-        paint::stack [expr {$dither_x - 0.5}] $ydither 2 4
-        rect metal2 [expr {$dither_x - 0.7}] [expr {$ydither - 0.15}] [expr {$dither_x + 0.4}] \
+        top::m4h $ydither [expr {$xstrap - 0.2}] [expr {$xdrop + 0.2}]
+        paint::stack $xdrop $ydither 2 4
+        rect metal2 [expr {$xdrop - 0.2}] [expr {$ydither - 0.15}] [expr {$dither_x + 0.4}] \
             [expr {$ydither + 0.15}]
     }
 
