@@ -98,14 +98,4 @@ XME2P   p2d       drive2db  vdd       vdd sky130_fd_pr__pfet_01v8  W=0.84 L=0.25
 XME2BN  p2db      drive2d   vss       vss sky130_fd_pr__nfet_01v8  W=0.42 L=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS gates only, light
 XME2BP  p2db      drive2d   vdd       vdd sky130_fd_pr__pfet_01v8  W=0.84 L=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice NMOS
 
-* Estimated wire loads
-CWP1    p1    0 3f
-CWP1B   p1b   0 3f
-CWP1D   p1d   0 3f
-CWP1DB  p1db  0 3f
-CWP2    p2    0 3f
-CWP2B   p2b   0 3f
-CWP2D   p2d   0 3f
-CWP2DB  p2db  0 3f
-
 .ends angmod_clockgen

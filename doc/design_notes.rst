@@ -432,6 +432,58 @@ but not a span of height, so nothing was shorted and LVS still matched,
 which the faults check reported. The fault now moves outn onto the ibias
 column, whose span covers it, and LVS catches the short.
 
+6.7 Clock generator
+-------------------
+
+The generator is drawn as one row of gate columns, NMOS below and PMOS
+above a metal3 routing channel, with the eight drivers side by side under
+the output bus. The first extraction did not match: the series PMOS of the
+phase-2 NOR were drawn in mirror order, so the strap that joins them above
+the row crossed the vdd drop of the outer device, and stack2 merged into vdd.
+The two NOR columns of phase 2 are now in the same order as those of phase 1.
+
+The planted short-ramp fault changed only the schematic. With the drawn cell
+in the modulator configuration, the clockgen bench simulates the extracted
+netlist, and at ff_hot it read the same 8.88 ns with and without the fault.
+The fault now shortens the device in the layout script too and is built with
+``make layout``, and the same run reads 2.10 ns.
+
+The wiring made every delay longer. The table below gives the clockgen_alone
+bench on the schematic (without estimated wire loads) and on the extracted
+cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Non-overlap (ns)
+     - Delay (ns)
+     - p2/p2b skew (ns)
+     - Power (uW)
+   * - tt, schematic
+     - 7.65
+     - 6.25
+     - 0.28
+     - 1.10
+   * - tt, extracted
+     - 10.80
+     - 10.07
+     - 0.61
+     - 1.91
+   * - ss_cold, extracted
+     - 14.16
+     - 16.24
+     - 0.95
+     - 1.49
+   * - ff_hot, extracted
+     - 8.88
+     - 7.28
+     - 0.46
+     - 2.46
+
+Most of the added load is on the long channel tracks: clkbuf carries 23 fF
+and p1d and p2d 14 fF each, against about 3 fF on each of the other phases.
+
 7. Dither and words near 0 FS
 =============================
 
