@@ -66,9 +66,14 @@ xdither vdd 0 p1 p2 refp refn sum_p sum_n angmod_dither
 .nodeset v(ibias)=0.7
 
 * Both counter stages start low, so linep rises in the first phase 1 and
-* steps the differential state down. Both high gives the opposite edge.
-.param dither_start = 0
-.ic v(xdither.xlas.a_560_47#)={dither_start*vdd} v(xdither.xlbs.a_560_47#)={dither_start*vdd}
+* steps the differential state down. The slave latches' storage node is
+* xlas.a_560_47# in the kit cell and xlas_a_560_47 in the extracted dither,
+* so both names are given, as nodesets with plain values: ngspice skips such
+* a nodeset on a node that the netlist lacks, where a missing .ic node voids
+* the run. The model bench puts an .ic on the one name in its place, so that
+* it can start the counter either way.
+.nodeset v(xdither.xlas.a_560_47#)=0 v(xdither.xlbs.a_560_47#)=0
++ v(xdither.xlas_a_560_47)=0 v(xdither.xlbs_a_560_47)=0
 
 .save v(ibias) v(p1) v(p2) v(outp) v(outn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn) v(xdither.linep)
 

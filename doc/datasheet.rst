@@ -33,7 +33,8 @@ The block diagram is shown below.
 
 The modulator is hand-written SPICE on the PDK's devices. The integrator
 (sampler, DAC switches, capacitor array, OTA and CMFB) is drawn, and its
-extracted netlist is what every modulator figure below was simulated on. The
+extracted netlist is what every modulator figure below was simulated on.
+The clock generator and the dither have been drawn since (section 9). The
 decimator is synthesisable SystemVerilog, placed and routed with the stock
 OpenROAD flow for sky130hd.
 
@@ -427,8 +428,76 @@ of dummies, the OTA's input pair as a common-centroid quad, interdigitated
 current sources and a mirrored pair of summing nodes. It passes DRC
 (KLayout and Magic) and LVS (141 devices, 26 ports) and covers 14,593 um²
 in the same CI run. Its extraction adds 997 fF of wiring (design notes,
-section 6.5). The comparator, clock generator and
-dither are not drawn yet.
+section 6.5). The comparator is not drawn yet.
+
+The clock generator and the dither are drawn in the same way, each with its
+own sign-off configuration, which passes DRC, LVS and its rows on the
+extracted cell at tt, ss_cold and ff_hot. Their supplies run as metal3
+strips along the full width, vdd at the top and vss at the bottom. The
+clock generator is one row of gate columns over a metal3 channel, with its
+eight phases leaving the top edge as a metal2 bus at a 2.35 um pitch
+(p1, p1b, p1d, p1db, p2, p2b, p2d, p2db), in which p2 and p2b have wires of
+equal length. The dither places the kit's latches, inverter and tap cells in
+a row beside its line delay and drivers, with one MIM plate over each line
+driver and the summing-node pins on metal4 at the top edge. The table below
+gives their size from ``signoff run`` of each configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um²)
+     - Devices
+   * - Clock generator
+     - 110.10 × 17.91
+     - 1,971.9
+     - 64 MOSFETs
+   * - Dither
+     - 64.34 × 21.65
+     - 1,393.0
+     - 85 MOSFETs (74 in kit cells), 2 MIM plates
+
+The pins of both blocks are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Pin
+     - Edge
+     - Layer
+     - Position (um)
+   * - Clock generator
+     - clk
+     - left
+     - metal2
+     - y = 6.78
+   * - Clock generator
+     - p1, p1b, p1d, p1db
+     - top
+     - metal2
+     - x = 49.795, 52.145, 54.495, 56.845
+   * - Clock generator
+     - p2, p2b, p2d, p2db
+     - top
+     - metal2
+     - x = 59.195, 61.545, 63.895, 66.245
+   * - Dither
+     - refn, refp
+     - left
+     - metal2
+     - y = 2.10, 15.35
+   * - Dither
+     - p2, p1
+     - bottom
+     - metal2
+     - x = 39.17, 44.69
+   * - Dither
+     - sum_n, sum_p
+     - top
+     - metal4
+     - x = 1.645, 7.145 (1.1 um wide)
 
 .. figure:: angmod_integrator_layout.png
 

@@ -484,6 +484,99 @@ cell.
 Most of the added load is on the long channel tracks: clkbuf carries 23 fF
 and p1d and p2d 14 fF each, against about 3 fF on each of the other phases.
 
+6.8 Dither
+----------
+
+The dither is drawn with its line delay and drivers as gate columns over a
+metal3 channel, as in the clock generator, and the kit latches, inverter and
+three tap cells in one row beside them. Each MIM plate sits over its own line
+driver. The line output reaches the bottom plate from below through a via2
+beside the capacitor, and the top plate rises in metal4 straight to its pin,
+so the line wiring and the summing nodes share no routing.
+
+After extraction the kit latches' storage node xlas.a_560_47# is named
+xlas_a_560_47. The sign-off tool maps xdither.xlas.a_560_47# in a deck to
+xdither.xlas_a_560_47#, which does not exist, so the settling bench's .ic
+voided the run. The model bench reads the same circuit without that mapping
+and would only have warned, starting both of its dither runs from one state
+and reading a step near zero. The settling bench now sets the start state as
+nodesets under both names, and the model bench puts one .ic on the name that
+its netlist holds. Two other forms failed: a nodeset whose value is an
+expression stops ngspice with a syntax error where the node is missing, and
+a .if around two sets of nodesets lost the PDK's parameters. At tt the
+settling bench reads the same dither change on the schematic with the
+nodesets as with the old .ic (-47.37 mV, 49.83 ns).
+
+As for the clock generator, the planted counter fault changed only the
+schematic and could not reach the extracted netlist. It now also changes
+the layout script and is built with ``make layout``.
+
+The dither_alone bench holds each summing node at vcm and reads the charge
+of each line edge on Ci, which it measures at the same corner. The table
+below gives its figures on the schematic and on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ci (fF)
+     - Step, schematic (mV)
+     - Step, extracted (mV)
+     - Edge delay, extracted (ns)
+   * - tt
+     - 300.4
+     - 54.9
+     - 57.8 to 58.4
+     - 42.5
+   * - ss_cold
+     - 347.7
+     - 58.2 to 58.3
+     - 61.1
+     - 51.1
+   * - ff_hot
+     - 257.3
+     - 52.2
+     - 56.0 to 56.1
+     - 31.0
+
+The drawn step is 5 to 7% larger, mostly from Magic's plate-edge model of
+each MIM plate, which adds 0.6 fF from the line to its summing node. The
+model bench moved with it. With the clock generator and the dither both
+extracted it reads the figures in the table below, against δ of 0.0266,
+0.0280 and 0.0251 V, near-zero words of 0.856, 0.938 and 0.894 LSB and
+largest states of 0.623, 0.626 and 0.620 V with both as schematics
+(real-number model, section 5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - δ (V)
+     - Near zero (LSB)
+     - State (V)
+     - Peak SNDR (dB)
+   * - tt
+     - 0.0282
+     - 1.000
+     - 0.6258
+     - 72.80
+   * - ss_cold
+     - 0.0294
+     - 0.953
+     - 0.6287
+     - 73.30
+   * - ff_hot
+     - 0.0270
+     - 0.953
+     - 0.6237
+     - 72.55
+
+Every row holds, but near_zero_words is at its limit at tt and state_range
+is 1.3 mV inside it at ss_cold. δ is 0.48 of the bench's step at each
+corner, so the row's band of 44 to 62 mV keeps δ above 0.07 of a full step,
+below which idle patterns near 0 FS returned in the sweep of section 7.1,
+and keeps the largest state within the 0.63 V of state_range.
+
 7. Dither and words near 0 FS
 =============================
 

@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 from angmod import blockparams
-from angmod.blockparams import (MeasureError, cap_ratio, circuit_text, fit_step, ktc_noise,
-                                least_gain_db, ota_devices, ota_noise, parse_figures, read_columns,
-                                read_raw, swing_from_sweep)
+from angmod.blockparams import (MeasureError, cap_ratio, circuit_text, counter_start, fit_step,
+                                ktc_noise, least_gain_db, ota_devices, ota_noise, parse_figures,
+                                read_columns, read_raw, swing_from_sweep)
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -294,3 +294,34 @@ def test_circuits_hold_no_cell_copy(bench):
     assert ".control" not in text.lower()
     assert "$ROOT" not in text
     assert ".subckt" not in text.lower()
+
+
+# dither start state on either netlist
+
+DITHER_SCHEMATIC = """\
+.subckt angmod_dither vdd vss p1 p2 refp refn sum_p sum_n
+XLAS firstm p1 vss vss vdd vdd first sky130_fd_sc_hd__dlxtp_1
+.ends angmod_dither
+"""
+
+DITHER_EXTRACTED = """\
+.subckt angmod_dither vdd vss p1 p2 refp refn sum_p sum_n
+X18 first xlas_a_713_21 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends angmod_dither
+"""
+
+
+@pytest.mark.parametrize("cells, node", [(DITHER_SCHEMATIC, "xdither.xlas.a_560_47#"),
+                                         (DITHER_EXTRACTED, "xdither.xlas_a_560_47")])
+def test_counter_start_names_the_netlists_node(cells, node):
+    text = counter_start(circuit_text(blockparams.ROOT / "bench" / "settling.sp"), cells)
+    assert ".nodeset v(xdither." not in text.lower()
+    start = [line for line in text.splitlines() if line.startswith(".ic v(xdither.")]
+    assert len(start) == 1
+    assert f"v({node})={{dither_start*vdd}}" in start[0]
+    assert ".param dither_start = 0" in text
+
+
+def test_counter_start_without_dither_fails():
+    with pytest.raises(MeasureError):
+        counter_start(".nodeset v(xdither.xlas.a_560_47#)=0", ".subckt other a b\n.ends other\n")

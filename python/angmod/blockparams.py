@@ -425,6 +425,39 @@ def circuit_text(path, skip=(), top=True):
     return "\n".join(kept)
 
 
+def counter_start(body, cells):
+    """The settling circuit with the dither counter's start state as an .ic.
+
+    The testbench sets the slave latches' storage node as nodesets under both
+    its kit-cell and its extracted name. Here the node of the netlist at hand
+    takes an .ic whose value follows dither_start, so that alterparam can
+    start the counter in either state.
+    """
+    dither = re.search(r"^\.subckt\s+angmod_dither\s.*?^\.ends", cells,
+                       re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not dither:
+        raise MeasureError("the netlist has no angmod_dither")
+    flat = "dlxtp" not in dither.group(0).lower()
+    kept = []
+    replaced = False
+    skipping = False
+    for line in body.splitlines():
+        if line.lower().startswith(".nodeset v(xdither."):
+            replaced = skipping = True
+            continue
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        kept.append(line)
+    if not replaced:
+        raise MeasureError("the settling circuit sets no dither start state")
+    nodes = [f"xdither.{latch}_a_560_47" if flat else f"xdither.{latch}.a_560_47#"
+             for latch in ("xlas", "xlbs")]
+    kept.append(".param dither_start = 0")
+    kept.append(".ic " + " ".join(f"v({node})={{dither_start*vdd}}" for node in nodes))
+    return "\n".join(kept)
+
+
 def deck(title, header, netlist, body, control, extra=""):
     return "\n".join([title, f".include {header}", extra, f".include {netlist}", body,
                       ".control", control, ".endc", ".end", ""])
@@ -828,7 +861,7 @@ def measure(environ):
                       members, pair, ratio)
 
     # Largest integration step through the clock generator
-    body = circuit_text(ROOT / "bench/settling.sp")
+    body = counter_start(circuit_text(ROOT / "bench/settling.sp"), cells)
     text = deck("angmod block parameters: integration step", header, netlist, body, STEP_CONTROL)
     output, figures["cpu_step_s"] = run_ngspice(text, "step", folder)
     edges = parse_figures(output, ["t_p1_rise", "t_p1_fall", "t_p2_rise", "t_p2_fall"])
