@@ -60,11 +60,30 @@ flow:
 	flow/run_flow.sh
 
 # Every configuration in signoff/, each whole
+# The modulator's configuration holds the long benches, so it runs beside
+# the others, which take two cores in turn, and each log is printed after.
+CORES      := $(shell nproc)
+SIDE_JOBS  := 2
+MAIN_JOBS  := $(shell echo $$(( $(CORES) > 3 ? $(CORES) - $(SIDE_JOBS) : 1 )))
+MAIN       := signoff/angmod.toml
+SIDE       := $(filter-out $(MAIN),$(CONFIGS))
 signoff:
+	@mkdir -p build/logs
+	@rm -f build/logs/*.log build/logs/*.status
+	@( $(SIGNOFF) run $(MAIN) -j $(MAIN_JOBS) > build/logs/angmod.log 2>&1; \
+	   echo $$? > build/logs/angmod.status ) & \
+	( for config in $(SIDE); do \
+	    name=$$(basename $$config .toml); \
+	    $(SIGNOFF) run $$config -j $(SIDE_JOBS) > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.status; \
+	  done ) & \
+	wait
 	@status=0; \
-	for config in $(CONFIGS); do \
+	for config in $(MAIN) $(SIDE); do \
+	  name=$$(basename $$config .toml); \
 	  echo "---- signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	exit $$status
 
