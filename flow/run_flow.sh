@@ -2,12 +2,19 @@
 #-------------------------------------------------------------------------------
 # run_flow.sh    Decimator through the stock sky130hd flow
 #-------------------------------------------------------------------------------
-# Usage: flow/run_flow.sh   (from anywhere; output under build/flow)
+# Usage: flow/run_flow.sh   (from anywhere; output under build/flow, or under
+# the sign-off run's own folder when SIGNOFF_DIR is set)
 
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-work=$root/build/flow
+# Each sign-off run gets a folder of its own, because two configurations
+# run the flow at the same time in CI.
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+  work=$(cd "$SIGNOFF_DIR" && pwd)/flow
+else
+  work=$root/build/flow
+fi
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
@@ -39,7 +46,7 @@ status=0
 echo "flow_seconds = $(( $(date +%s) - start ))"
 if [ "$status" -ne 0 ]; then
   tail -n 40 "$work/flow.log"
-  echo "ERROR the flow failed (exit $status), see build/flow/flow.log"
+  echo "ERROR the flow failed (exit $status), see $work/flow.log"
   exit 1
 fi
 
