@@ -7,6 +7,7 @@ The deck is the mean benches' own body, bench/modulator_run.inc, on the
 netlists that the sign-off tool hands to the command for the corner.
 """
 
+import re
 import subprocess
 import time
 from pathlib import Path
@@ -18,8 +19,7 @@ FULL_SCALE_V = 0.9
 CAP_RATIO = 3.0
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-# Schematic copies that the tool's netlist replaces
-LISTED_CELLS = ("cells/angmod_integrator.spice",)
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(\w+)\.spice\s*$", re.IGNORECASE)
 
 
 class RunError(RuntimeError):
@@ -42,9 +42,13 @@ def modulator_deck(environ, xin, count):
     if not cells.is_file():
         raise RunError(f"standard cells not found at {cells}")
 
+    # A schematic include is dropped where the tool's netlist holds that cell.
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", netlist.read_text(errors="replace"),
+                             re.IGNORECASE | re.MULTILINE))
     body = []
     for line in (ROOT / "bench" / "modulator_run.inc").read_text().splitlines():
-        if line.lower().startswith(".include") and any(name in line for name in LISTED_CELLS):
+        match = INCLUDE.match(line.strip())
+        if match and match.group(1) in defined:
             continue
         body.append(line.replace("$ROOT", str(ROOT)))
 
@@ -63,6 +67,24 @@ def modulator_deck(environ, xin, count):
 
 def run_modulator(environ, xin, count, folder, settle=32):
     """Simulate the modulator at xin (FS) and return its corrected mean (FS)."""
+    mean, _, seconds = run_modulator_power(environ, xin, count, folder, settle)
+    return mean, seconds
+
+
+def printed_figure(text, name):
+    """The one value printed as 'name = number' in a log."""
+    values = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise RunError(f"expected one {name} line, found {len(values)}")
+    try:
+        return float(values[0])
+    except ValueError as error:
+        raise RunError(f"{name} is '{values[0]}'") from error
+
+
+def run_modulator_power(environ, xin, count, folder, settle=32):
+    """Simulate the modulator at xin (FS); return its corrected mean (FS), its
+    power (uW) over the counted cycles and the run time (s)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "modulator.sp"
@@ -83,5 +105,6 @@ def run_modulator(environ, xin, count, folder, settle=32):
         decisions, start, end = decisions_from_record(record, settle, count)
     except SampleError as error:
         raise RunError(str(error)) from error
-    return corrected_mean(decisions, start, end, CAP_RATIO, FULL_SCALE_V), seconds
+    mean = corrected_mean(decisions, start, end, CAP_RATIO, FULL_SCALE_V)
+    return mean, printed_figure(text, "power_uw"), seconds
 
