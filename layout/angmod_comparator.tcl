@@ -131,14 +131,15 @@ proc draw_angmod_comparator {} {
     # Cross-quad of halves, XM1A/XM1B on inp and XM2A/XM2B on inn, with a
     # dummy at each end of both rows. Tail on the inner columns.
     set pitch 1.93
+    set wpair 2
     foreach {name x y} [list \
         DQ1  [expr {$axis - 1.5 * $pitch}] $yt  XM1A [expr {$axis - 0.5 * $pitch}] $yt \
         XM2A [expr {$axis + 0.5 * $pitch}] $yt  DQ2  [expr {$axis + 1.5 * $pitch}] $yt \
         DQ3  [expr {$axis - 1.5 * $pitch}] $yb  XM2B [expr {$axis - 0.5 * $pitch}] $yb \
         XM1B [expr {$axis + 0.5 * $pitch}] $yb  DQ4  [expr {$axis + 1.5 * $pitch}] $yb] {
-        comparator::mos $name nfet_01v8 2.5 0.5 $x $y
+        comparator::mos $name nfet_01v8 $wpair 0.5 $x $y
         if {[string match DQ* $name]} {
-            comparator::dummy nfet_01v8 2.5 0.5 $x $y
+            comparator::dummy nfet_01v8 $wpair 0.5 $x $y
         }
     }
 
@@ -171,7 +172,7 @@ proc draw_angmod_comparator {} {
     # gates
     # Both nets cross between the rows in the same Z, inp in metal1 and inn
     # in metal2, so they see the same wire apart from the layer.
-    set gy [comparator::gate nfet 2.5]
+    set gy [comparator::gate nfet $wpair]
     set y1 [expr {$yt - $gy}]
     set y2 [expr {$yb + $gy}]
     set xl [expr {$axis - 0.5 * $pitch}]
@@ -195,7 +196,8 @@ proc draw_angmod_comparator {} {
     }
 
     # quad rings to the tail switch ring
-    rect locali [expr {$axis + 0.3}] [expr {$yn + 1.2}] [expr {$axis + 0.6}] [expr {$yb - 1.95}]
+    rect locali [expr {$axis + 0.3}] [expr {$yn + 1.2}] [expr {$axis + 0.6}] \
+        [expr {$yb - [comparator::ringy nfet $wpair] + 0.17}]
 
     #--------------------------------------------------------- Tail switch and cross-coupled NMOS
     # The tail switch is split about the axis, so the tail and clk run up the
@@ -225,17 +227,28 @@ proc draw_angmod_comparator {} {
     paint::vwire metal2 $axis 0.15 2.3 0.3
     paint::pin clk [expr {$axis - 0.15}] 0.0 [expr {$axis + 0.15}] 0.6
 
+    # The source contact sits low on the short column, and dp climbs in
+    # metal2 to pass above the outp and outn vias. The device sits 0.1 um
+    # outside its gate spine, because its ring's p implant otherwise ends
+    # 0.375 um from the tail switch's (psdm.1 wants 0.38 um).
     set xlatch 3.215
     set xout   3.61
+    set wlatch 1
+    set llatch 0.25
     foreach {side name} {-1 XM3 1 XM4} {
-        set x [expr {$axis + $side * $xlatch}]
-        comparator::mos $name nfet_01v8 2 0.5 $x $yn
-        set xsource [expr {$axis + $side * ($xlatch - 0.395)}]
-        comparator::via1 $xsource [expr {$yn + 0.75}]
+        set x [expr {$axis + $side * ($xlatch + 0.1)}]
+        comparator::mos $name nfet_01v8 $wlatch $llatch $x $yn top
+        set sd [comparator::sd $llatch]
+        set xsource [expr {$x - $side * $sd}]
+        comparator::via1 $xsource [expr {$yn + 0.3}]
+        paint::vwire metal2 $xsource [expr {$yn + 0.3}] [expr {$yn + 0.75}] 0.28
         comparator::m2 [expr {$yn + 0.75}] $xsource [expr {$axis + $side * $xdrain}]
         comparator::via2 [expr {$axis + $side * $xdrain}] [expr {$yn + 0.75}]
-        comparator::stack [expr {$axis + $side * $xout}] [expr {$yn + 0.2}]
-        set inner_bar [expr {$x - $side * 0.965}]
+        set xdrain_column [expr {$x + $side * $sd}]
+        comparator::via1 $xdrain_column [expr {$yn + 0.2}]
+        comparator::m2 [expr {$yn + 0.2}] $xdrain_column [expr {$axis + $side * $xout}]
+        comparator::via2 [expr {$axis + $side * $xout}] [expr {$yn + 0.2}]
+        set inner_bar [expr {$x - $side * ([comparator::ringx $llatch] - 0.085)}]
         rect locali $inner_bar [expr {$yn - 1.2}] [expr {$axis + $side * 1.58}] [expr {$yn - 0.8}]
     }
 
@@ -273,7 +286,7 @@ proc draw_angmod_comparator {} {
     # Cross-coupling
     # Each gate spine joins an NMOS and a PMOS of the same side; the two
     # nets cross once, on tracks between the rows.
-    set ytop [expr {$yn - [comparator::gate nfet 2]}]
+    set ytop [expr {$yn - [comparator::gate nfet $wlatch]}]
     set ybottom [expr {$yp + [comparator::gate pfet 0.42]}]
     foreach {side track} {-1 12.2 1 11.1} {
         set x [expr {$axis + $side * $xlatch}]
