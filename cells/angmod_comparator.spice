@@ -21,8 +21,8 @@ XM2A dn inn tail vss sky130_fd_pr__nfet_01v8   W=2 L=0.5 ad=0.58 as=0.58 pd=4.58
 XM2B dn inn tail vss sky130_fd_pr__nfet_01v8   W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 2 um2 a side, less kickback
 
 * Cross-coupled pair
-XM3  outp outn dp vss sky130_fd_pr__nfet_01v8  W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ small gate load on outn, offset still near 4 mV
-XM4  outn outp dn vss sky130_fd_pr__nfet_01v8  W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ small gate load on outp, offset still near 4 mV
+XM3  outp outn dp vss sky130_fd_pr__nfet_01v8  W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ light gate load on outn, sets the energy
+XM4  outn outp dn vss sky130_fd_pr__nfet_01v8  W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ light gate load on outp, sets the energy
 XM5  outp outn vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ weak, little crowbar charge
 XM6  outn outp vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ weak, little crowbar charge
 

@@ -175,9 +175,10 @@ above recovered about 3 fJ of the 40 fJ that would be needed.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table below gives the comparator bench over 30 samples at each corner on
-the extracted cell and on the schematic as it stood before the cell was
-drawn (one device a side in the input pair, estimated wire loads). Offset is
-the sigma of the samples, and resolve and energy are the worst sample.
+the extracted cell with the device sizes of section 2.5 and on the schematic
+as it stood before the cell was drawn (one device a side in the input pair,
+estimated wire loads). Offset is the sigma of the samples, and resolve and
+energy are the worst sample.
 
 .. list-table::
    :header-rows: 1
@@ -190,32 +191,200 @@ the sigma of the samples, and resolve and energy are the worst sample.
      - Energy, extracted
      - Energy, schematic
    * - tt
-     - 3.72 mV
+     - 5.21 mV
      - 4.27 mV
-     - 2.59 ns
+     - 2.39 ns
      - 2.08 ns
-     - 254.5 fJ
+     - 210.3 fJ
      - 213.8 fJ
    * - ss_cold
-     - 3.75 mV
+     - 5.18 mV
      - 4.22 mV
-     - 4.86 ns
+     - 4.01 ns
      - 3.75 ns
-     - 195.2 fJ
+     - 164.0 fJ
      - 164.3 fJ
    * - ff_hot
-     - 3.76 mV
+     - 5.24 mV
      - 4.24 mV
-     - 1.76 ns
+     - 1.66 ns
      - 1.41 ns
-     - 339.6 fJ
+     - 276.4 fJ
      - 282.3 fJ
 
-The lower offset sigma comes with the split input pair, whose four devices
-take other mismatch draws than the former two. The schematic with the split
-pair and no wire loads gives 3.58, 3.55 and 3.78 mV. The whole modulator at tt and +0.5 FS kept
-no capture misses with the extracted cell, and its mean error went from
-0.00020 to 0.00024 and its power from 14.60 to 14.66 uW.
+The offset sigma of 30 samples moves with the order of the devices in the
+extracted netlist, which decides the mismatch draw each device takes
+(section 2.5). The whole modulator at tt and +0.5 FS kept no capture misses
+with the first drawn cell, and its mean error went from 0.00020 to 0.00024
+and its power from 14.60 to 14.66 uW.
+
+2.5 Energy of the drawn comparator
+----------------------------------
+
+The supply charge of the first drawn cell was split by device group on one
+nominal ff_hot decision (324 fJ in all), with each group's supply connection
+given a source of its own. The table below lists the energy of each group in
+the evaluation and precharge halves of the cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Evaluation
+     - Precharge
+   * - dp and dn reset (XM9, XM10)
+     - 1.7 fJ
+     - 123.1 fJ
+   * - outp and outn precharge (XM7, XM8)
+     - 0.3 fJ
+     - 40.6 fJ
+   * - latch PMOS (XM5, XM6)
+     - 58.9 fJ
+     - -5.6 fJ
+   * - output inverters (XM11, XM13)
+     - 38.6 fJ
+     - -0.5 fJ
+   * - SR latch (XM15, XM16, XM19, XM20)
+     - 60.3 fJ
+     - 6.6 fJ
+
+The reset of dp and dn costs the most, because it recharges the drains of the
+input pair and the cross-coupled NMOS and lifts the tail, and with it the gate
+capacitance of the input pair, by about 0.5 V every cycle. The SR latch
+energy is set mostly by the bench's load on d and db. On the same extracted
+netlist, with its wire capacitors kept, the nominal ff_hot energy changed as
+listed below when one group of devices was resized.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Energy
+   * - none
+     - 324.2 fJ
+   * - XM3, XM4 at 1/0.5 um
+     - 295.0 fJ
+   * - XM3, XM4 at 2/0.25 um
+     - 298.2 fJ
+   * - XM3, XM4 at 1/0.25 um
+     - 281.3 fJ
+   * - input halves at 1.5/0.5 um
+     - 302.8 fJ
+   * - inverter NMOS at 0.42/0.15 um
+     - 317.7 fJ
+   * - tail halves at 0.5/0.15 um
+     - 316.8 fJ
+
+Three cells were then drawn, extracted and run on the comparator and settling
+benches:
+
+1. XM3 and XM4 at 1/0.25 um in place of 2/0.5 um. The source contact of each
+   moved to the lower part of its shorter column, and dp and dn climb in
+   metal2 above the drain vias. The energy fell to 287.3 fJ at ff_hot, but
+   the settling bench's least input at the decision fell from 0.9039 to
+   0.9034 at ff_hot.
+2. Also the input halves at 2/0.5 um in place of 2.5/0.5 um, dummies
+   included, which gives 2 um² of gate a side. The energy fell to 277.4 fJ
+   at ff_hot, and the least input rose to 0.9189 at ff_hot and 0.9275 at tt
+   (0.9135 before). KLayout's DRC found 6 psdm.1 errors, because the ring of
+   the shorter XM3 and XM4 put its p implant 0.375 um from that of the tail
+   switch.
+3. As the second, with XM3 and XM4 moved 0.1 um away from the axis, so that
+   their gate contacts still meet the spines at the former position. DRC,
+   LVS and the comparator_alone bench pass, and this is the final cell.
+
+The table below gives the comparator bench over 30 samples (offset sigma,
+worst resolve and worst energy) and the least input of the settling bench
+(decision ratio, nominal) for each cell. Cell 1 was not run at ss_cold, and
+its decision ratio was taken at ff_hot only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Offset
+     - Resolve
+     - Energy
+     - Decision ratio
+   * - first drawn
+     - tt
+     - 3.72 mV
+     - 2.59 ns
+     - 254.5 fJ
+     - 0.9135
+   * - first drawn
+     - ss_cold
+     - 3.75 mV
+     - 4.86 ns
+     - 195.2 fJ
+     - not run
+   * - first drawn
+     - ff_hot
+     - 3.76 mV
+     - 1.76 ns
+     - 339.6 fJ
+     - 0.9039
+   * - 1
+     - tt
+     - 4.27 mV
+     - 2.33 ns
+     - 220.9 fJ
+     - not run
+   * - 1
+     - ff_hot
+     - 4.34 mV
+     - 1.62 ns
+     - 287.3 fJ
+     - 0.9034
+   * - 2
+     - tt
+     - 3.39 mV
+     - 2.37 ns
+     - 210.7 fJ
+     - 0.9275
+   * - 2
+     - ss_cold
+     - 3.39 mV
+     - 4.01 ns
+     - 163.6 fJ
+     - not run
+   * - 2
+     - ff_hot
+     - 3.40 mV
+     - 1.64 ns
+     - 277.4 fJ
+     - 0.9189
+   * - 3
+     - tt
+     - 5.21 mV
+     - 2.39 ns
+     - 210.3 fJ
+     - 0.9275
+   * - 3
+     - ss_cold
+     - 5.18 mV
+     - 4.01 ns
+     - 164.0 fJ
+     - not run
+   * - 3
+     - ff_hot
+     - 5.24 mV
+     - 1.66 ns
+     - 276.4 fJ
+     - 0.9189
+
+Cells 2 and 3 hold the same devices, yet their offset sigmas differ by half.
+Moving XM3 and XM4 reordered the devices in the extracted netlist, which
+changes the mismatch draw that each device takes. Forty more ff_hot samples of
+the final cell, on other seeds, gave 5.25 mV and at most 277.7 fJ, so the
+sigma of about 5.2 mV is the one to expect. The hold step of the settling
+bench is 1.87 mV at ff_hot and 1.44 mV at tt, as before.
+
+The hysteresis found by bisection after decisions at +20 mV and -20 mV
+(nominal extracted cell, 5 uV steps) is within 5 uV at every corner, against
+up to 10 uV for the first drawn cell, so the smaller input pair did not bring
+back the hysteresis of section 2.3.
 
 3. OTA and CMFB
 ===============
