@@ -195,6 +195,15 @@ proc draw_angmod_comparator {} {
         paint::port $net metal3 $x $ypad
     }
 
+    # top row rings to the bottom row at both outer edges, because the two
+    # rows' rings no longer touch at W = 2 um
+    set ring [comparator::ringy nfet $wpair]
+    foreach side {-1 1} {
+        set xouter [expr {$axis + $side * (1.5 * $pitch + [comparator::ringx 0.5])}]
+        rect locali $xouter [expr {$yb + $ring - 0.17}] [expr {$xouter - $side * 0.3}] \
+            [expr {$yt - $ring + 0.17}]
+    }
+
     # quad rings to the tail switch ring
     rect locali [expr {$axis + 0.3}] [expr {$yn + 1.2}] [expr {$axis + 0.6}] \
         [expr {$yb - [comparator::ringy nfet $wpair] + 0.17}]
