@@ -577,6 +577,20 @@ corner, so the row's band of 44 to 62 mV keeps δ above 0.07 of a full step,
 below which idle patterns near 0 FS returned in the sweep of section 7.1,
 and keeps the largest state within the 0.63 V of state_range.
 
+6.9 Capture misses with the extracted dither
+--------------------------------------------
+
+With the extracted dither the modulator bench at tt and 0 FS counted 24 of
+128 decisions that the load flip-flop did not capture, every fourth cycle
+from cycle 36, against none with the dither as a schematic and none with
+only the clock generator extracted. The same deck cut to 16 counted bits
+gave 3 misses at the 10 ns print step and none at 1 ns, with every decision
+and state the same to the printed digits. The misses therefore come from
+the solver's step at the bench's load flip-flop, as in section 3.6, and not
+from the modulator. The bench keeps its 10 ns step for now, and bit_capture
+is listed as pending until the capture is read in a way that does not
+depend on it.
+
 7. Dither and words near 0 FS
 =============================
 
