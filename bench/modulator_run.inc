@@ -59,7 +59,10 @@ xload clk bit 0 0 vdig vdig q sky130_fd_sc_hd__dfxtp_1
 .save v(clk) v(bit) v(xdut.db) v(q) v(xdut.outp) v(xdut.outn)
 + i(vdd) i(vrefp) i(vrefn) i(vcm)
 
-.tran 10n {tstop}
+* The internal step is held to 2 ns. At the 10 ns print step alone the
+* solver flipped the load flip-flop's master latch in some cycles once the
+* dither was extracted, with the decisions and states unchanged.
+.tran 10n {tstop} 0 2n
 
 .control
 set num_threads=1

@@ -933,9 +933,12 @@ only the clock generator extracted. The same deck cut to 16 counted bits
 gave 3 misses at the 10 ns print step and none at 1 ns, with every decision
 and state the same to the printed digits. The misses therefore come from
 the solver's step at the bench's load flip-flop, as in section 3.6, and not
-from the modulator. The bench keeps its 10 ns step for now, and bit_capture
-is listed as pending until the capture is read in a way that does not
-depend on it.
+from the modulator. In the CI run of 6f054f4 the same row counted one miss
+at tt and 0 FS (cycle 54, state -5 mV, the flip-flop showing the next
+decision). That deck with the internal step held to 5 ns missed cycle 42
+instead, and with 2 ns it missed none, with the same 64 ones and the same
+power to 0.01 %, in 355 s against 484 s for the original under a heavier
+load. The mean benches now hold the internal step to 2 ns.
 
 7. Dither and words near 0 FS
 =============================
