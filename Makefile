@@ -60,11 +60,12 @@ flow:
 	flow/run_flow.sh
 
 # Every configuration in signoff/, each whole
-# The modulator's configuration holds the long benches, so it runs beside
-# the others, which take two cores in turn, and each log is printed after.
+# The modulator's configuration holds the long benches, so it runs on every
+# core while the others take two more in turn beside it. Each log is printed
+# after both lanes end.
 CORES      := $(shell nproc)
 SIDE_JOBS  := 2
-MAIN_JOBS  := $(shell echo $$(( $(CORES) > 3 ? $(CORES) - $(SIDE_JOBS) : 1 )))
+MAIN_JOBS  := $(CORES)
 MAIN       := signoff/angmod.toml
 SIDE       := $(filter-out $(MAIN),$(CONFIGS))
 signoff:
