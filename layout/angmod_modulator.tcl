@@ -290,7 +290,7 @@ proc top::export {net layer} {
 # The LEF goes with the GDS
 proc top::write {} {
     load angmod_modulator
-    lef write angmod_modulator.lef
+    lef write angmod_modulator.lef -hide -pinonly
 }
 
 if {$paint::nesting == 0} {
