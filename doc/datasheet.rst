@@ -31,12 +31,14 @@ The block diagram is shown below.
                          |                      dither (÷4) ---+                                     |
                          +------------------- d, db <--------------------------------------------------+
 
-The modulator is hand-written SPICE on the PDK's devices. The integrator
-(sampler, DAC switches, capacitor array, OTA and CMFB) is drawn, and its
-extracted netlist is what every modulator figure below was simulated on.
-The clock generator and the dither have been drawn since (section 9). The
-decimator is synthesisable SystemVerilog, placed and routed with the stock
-OpenROAD flow for sky130hd.
+The modulator is hand-written SPICE on the PDK's devices and is drawn as one
+block with its LEF (section 9). Its four leaves (the integrator with its
+sampler, DAC switches, capacitor array, OTA and CMFB, the comparator, the
+clock generator and the dither) are drawn, and every transistor figure below
+was simulated on their extracted netlists, or on the whole extracted block
+where the table says so. The decimator is synthesisable SystemVerilog,
+placed and routed with the stock OpenROAD flow for sky130hd, with its
+once-a-word registers on gated clocks.
 
 2. Pin description
 ==================
@@ -422,25 +424,74 @@ the run folders of the CI run of commit 105bb17.
 9. Layout
 =========
 
-The integrator is drawn by one Magic script from the PDK's device
-generators: the 16 MIM units as a 4 × 4 common-centroid array inside a ring
-of dummies, the OTA's input pair as a common-centroid quad, interdigitated
-current sources and a mirrored pair of summing nodes. It passes DRC
-(KLayout and Magic) and LVS (141 devices, 26 ports) and covers 14,593 um²
-in the same CI run. Its extraction adds 997 fF of wiring (design notes,
-section 6.5). The comparator is drawn as well (design notes, section 2.4).
+9.1 Floorplan
+-------------
 
-The clock generator and the dither are drawn in the same way, each with its
-own sign-off configuration, which passes DRC, LVS and its rows on the
-extracted cell at tt, ss_cold and ff_hot. Their supplies run as metal3
-strips along the full width, vdd at the top and vss at the bottom. The
-clock generator is one row of gate columns over a metal3 channel, with its
-eight phases leaving the top edge as a metal2 bus at a 2.35 um pitch
-(p1, p1b, p1d, p1db, p2, p2b, p2d, p2db), in which p2 and p2b have wires of
-equal length. The dither places the kit's latches, inverter and tap cells in
-a row beside its line delay and drivers, with one MIM plate over each line
-driver and the summing-node pins on metal4 at the top edge. The table below
-gives their size from ``signoff run`` of each configuration.
+The modulator is one drawn block, angmod_modulator, of 218.0 × 127.0 um
+(27,686 um²), with its LEF written by Magic. The integrator keeps the upper
+part, with its switch block, capacitor array, OTA and CMFB on one horizontal
+axis of symmetry. The clock generator, the dither and the comparator hang
+from one row line below it. Between the integrator and that row runs the
+phase bus (the delayed phases and the decision to the switch block), and a
+second bus under the row carries p1 and p2 to the dither and the comparator
+and the decision back. The comparator's inputs rise on metal4 beside the
+CMFB and drop onto the OTA's output columns. The dither's plates reach the
+summing nodes on metal4 with a grounded strip between the two lines. vdd
+enters at the upper left and vss at the lower right, both on metal3.
+
+.. figure:: angmod_modulator_layout.png
+
+   The whole drawn modulator.
+
+9.2 Pins
+--------
+
+The LEF gives each pin as a 0.6 um square at the block's edge, with every
+other shape as obstruction. The table below lists them in the LEF's
+coordinates, whose origin is 12 um inside the left edge and 52 um above the
+bottom edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+     - Centre (um)
+   * - vdd
+     - top
+     - metal3
+     - x = -7.8 (1.6 um wide)
+   * - vss
+     - bottom
+     - metal3
+     - x = 203.8 (1.6 um wide)
+   * - inp, refp, vcm, refn, inn
+     - left
+     - metal2
+     - y = 49.13, 47.93, 40.00, 32.07, 30.87
+   * - clk
+     - left
+     - metal2
+     - y = -27.13
+   * - ibias
+     - top
+     - metal4
+     - x = 151.0
+   * - bit
+     - bottom
+     - metal2
+     - x = 193.98
+
+9.3 Drawn blocks
+----------------
+
+Each block is one Magic script in layout/ that places the PDK's device
+generators and paints its own wires over a shared file of painting helpers.
+Each passes DRC (KLayout's deck and Magic's full rules) and LVS in its own
+configuration, and the rows on each block alone hold on its extracted
+netlist. The table below gives their sizes and devices from the CI run
+named in section 10.
 
 .. list-table::
    :header-rows: 1
@@ -448,60 +499,38 @@ gives their size from ``signoff run`` of each configuration.
    * - Block
      - Size (um)
      - Area (um²)
-     - Devices
+     - Devices (extracted)
+     - Matching
+   * - Integrator
+     - 191.8 × 76.1
+     - 14,593
+     - 175, 16 MIM units with 20 dummies
+     - common-centroid array, common-centroid OTA pair, interleaved sources
+   * - Comparator
+     - 17.2 × 28.0
+     - 481.6
+     - 30
+     - cross-quad input pair with dummies, latch mirrored about the axis
    * - Clock generator
-     - 110.10 × 17.91
+     - 110.1 × 17.9
      - 1,971.9
-     - 64 MOSFETs
+     - 64
+     - p2 and p2b as a matched pair on the bus
    * - Dither
-     - 64.34 × 21.65
+     - 64.3 × 21.7
      - 1,393.0
-     - 85 MOSFETs (74 in kit cells), 2 MIM plates
+     - 87, 2 MIM plates
+     - plates and line drivers as a symmetric pair
+   * - Whole modulator
+     - 218.0 × 127.0
+     - 27,686
+     - 356
+     - the blocks above, joined by straight wires
 
-The pins of both blocks are given in the table below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Pin
-     - Edge
-     - Layer
-     - Position (um)
-   * - Clock generator
-     - clk
-     - left
-     - metal2
-     - y = 6.78
-   * - Clock generator
-     - p1, p1b, p1d, p1db
-     - top
-     - metal2
-     - x = 49.795, 52.145, 54.495, 56.845
-   * - Clock generator
-     - p2, p2b, p2d, p2db
-     - top
-     - metal2
-     - x = 59.195, 61.545, 63.895, 66.245
-   * - Dither
-     - refn, refp
-     - left
-     - metal2
-     - y = 2.10, 15.35
-   * - Dither
-     - p2, p1
-     - bottom
-     - metal2
-     - x = 39.17, 44.69
-   * - Dither
-     - sum_n, sum_p
-     - top
-     - metal4
-     - x = 1.645, 7.145 (1.1 um wide)
-
-.. figure:: angmod_integrator_layout.png
-
-   The drawn integrator.
+The extracted top adds the wiring of the buses and straps, 1,582 fF of
+capacitance over the whole block, which puts the modulator's power at tt
+about 0.5 uW above the leaves' own extractions. The design notes keep what
+the drawing taught (sections 2.4, 2.5, 6.7 to 6.9 and 9).
 
 10. Verification
 ================

@@ -1194,3 +1194,55 @@ past 5 % of the supply after p1 has fallen, when both p1 and p1d are open.
 The settling bench also runs at ss_cold with the positive input at 1.0 V
 (+0.222 FS), where the input transmission gate is weakest. The sampling error
 there is 2.2e-3 %, against 5.1e-5 % at -0.95 FS (row settle_sampling_weak).
+
+9.6 Assembly of the whole modulator
+-----------------------------------
+
+The first cut of the top shorted refp to refn. Each reference drops to the
+dither on a metal4 strap at the left edge and crosses to it on metal4, and
+refp's crossing ran over refn's strap. The two straps were swapped, so that
+each crossing leaves from the strap nearer the block. The next cut shorted
+both comparator inputs to vdd, because the comparator had grown from 27.2 to
+28.0 um and its vdd metal3 met the inputs' lift to metal4. The placement now
+uses the final height. The last DRC errors were a metal3 via pad for refp
+within 1.2 um of the dither's MIM plates (capm.2b_a, capm.11), moved 1.5 um
+out, and a notch between the cmfb via and its track (met2.2), where the via
+is now cut to the track's width.
+
+Magic's ``port make`` fails without a message inside a Tcl procedure, so the
+first LEF had no pins. The script runs it at the global level. The first LEF
+also carried each net's whole geometry as its pin, and after the comparator's
+input pair shrank to 2 um the LEF check found the vss pin on an li1 ring that
+no metal joined to vss. The two rows of the input quad's rings no longer
+touched and met only through the substrate. An li1 strap at each outer edge
+now joins them, and the LEF gives each pin as its label's square, with the
+rest as obstruction.
+
+9.7 Power of the drawn top
+--------------------------
+
+The modulator bench read 14.66 uW at tt and +0.5 FS with only the
+integrator and comparator drawn, 15.57 uW with the clock generator and the
+dither drawn as well, and the whole extracted top reads 16.04 uW. The clock
+generator alone draws 1.91 uW on its extracted cell against 1.10 uW on the
+schematic, from the wiring of its row and its bus. The top adds the buses
+and straps. With the decimator's 3.85 uW the converter takes 19.89 uW at tt,
+0.11 uW under its 20 uW.
+
+The converter's figure first came from a goal over two rows of the whole
+modulator's configuration, with the decimator's flow listed as a second
+bench there. The sign-off tool requires a command bench of an analog
+configuration to name a cell and read the netlist of the run, so the figure
+now comes from one bench (``python/angmod/converter.py``) that simulates the
+whole extracted top from that netlist at tt and +0.5 FS and routes the
+decimator in the run's own folder.
+
+9.8 Decision input on the schematic
+-----------------------------------
+
+On the schematics, without any extracted wiring, the settling bench reads
+0.849 to 0.888 for decision_input, under the row's 0.9. The comparator's
+kickback is shared with the load on outp and outn, and the extracted
+integrator and comparator give those nets about 70 fF of wiring, which the
+schematics lack. The row is met on the extracted netlists, 0.919 at worst
+with the final comparator.

@@ -3,63 +3,8 @@
 #-------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
-namespace eval clockgen {}
-
-#---------------------------------------------------------------- vias
-
-proc clockgen::via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    paint::via via1 $x $y 0.26 0.26
-}
-
-proc clockgen::via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    paint::via via2 $x $y 0.28 0.28
-}
-
-proc clockgen::mcon {x y} {
-    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    paint::via mcon $x $y 0.17 0.17
-}
-
-#---------------------------------------------------------------- devices
-
-# Each device is centred on its guard ring. NMOS gates are contacted on top
-# and PMOS gates at the bottom, so that both face the routing channel.
-proc clockgen::mos {name kind w l x y} {
-    box 0 0 0 0
-    if {[string match nfet* $kind]} {
-        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 topc 1 botc 0
-    } else {
-        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 topc 0 botc 1
-    }
-    select cell $name
-    set b [box values]
-    set dx [expr {round($x / 0.005) - ([lindex $b 0] + [lindex $b 2]) / 2}]
-    set dy [expr {round($y / 0.005) - ([lindex $b 1] + [lindex $b 3]) / 2}]
-    move to [expr {[lindex $b 0] + $dx}]i [expr {[lindex $b 1] + $dy}]i
-    select clear
-}
-
-# Half width of a guard ring
-proc clockgen::half {l} { expr {$l / 2.0 + 0.8} }
-
-# Offset of a source or drain contact from the gate centre
-proc clockgen::sd {l} { expr {$l / 2.0 + 0.145} }
-
-# Channel point of a net, kept once for each x
-proc clockgen::point {net x} {
-    upvar 1 points points
-    if {![info exists points($net)] || [lsearch -real $points($net) $x] < 0} {
-        lappend points($net) $x
-    }
-}
-
-proc clockgen::track {net} {
-    upvar 1 row row channel channel pitch pitch
-    return [expr {$channel + 0.35 + $pitch * $row($net)}]
+namespace eval clockgen {
+    namespace import ::paint::*
 }
 
 #---------------------------------------------------------------- block
@@ -166,22 +111,8 @@ proc draw_angmod_clockgen {} {
     }
 
     # Tracks are packed from the left, lowest row first
-    set rows {}
     array set row {}
-    set order {}
-    foreach net [array names points] {
-        if {[llength $points($net)] < 2} continue
-        lappend order [list [tcl::mathfunc::min {*}$points($net)] $net]
-    }
-    foreach item [lsort -real -index 0 [lsort -index 1 $order]] {
-        lassign $item start net
-        set index 0
-        while {$index < [llength $rows] && [lindex $rows $index] > $start - 1.0} { incr index }
-        set finish [tcl::mathfunc::max {*}$points($net)]
-        if {$index == [llength $rows]} { lappend rows $finish } else { lset rows $index $finish }
-        set row($net) $index
-    }
-    set tracks [llength $rows]
+    set tracks [paint::pack points row]
 
     set nring_top [expr {$ybottom + $widest_n + 1.43}]
     set channel   [expr {$nring_top + 0.4}]

@@ -4,70 +4,16 @@
 source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
 namespace eval dither {
+    namespace import ::paint::*
     variable library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
 }
 
 #---------------------------------------------------------------- vias
 
-proc dither::via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    paint::via via1 $x $y 0.26 0.26
-}
-
-proc dither::via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    paint::via via2 $x $y 0.28 0.28
-}
-
-proc dither::mcon {x y} {
-    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    paint::via mcon $x $y 0.17 0.17
-}
-
 # Contact down to a kit cell's li1 pin
 proc dither::landing {x y} {
     paint::via mcon $x $y 0.17 0.17
     via1 $x $y
-}
-
-#---------------------------------------------------------------- devices
-
-# Each device is centred on its guard ring. NMOS gates are contacted on top
-# and PMOS gates at the bottom, so that both face the routing channel.
-proc dither::mos {name kind w l x y} {
-    box 0 0 0 0
-    if {[string match nfet* $kind]} {
-        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 topc 1 botc 0
-    } else {
-        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 topc 0 botc 1
-    }
-    centre $name $x $y
-}
-
-proc dither::centre {name x y} {
-    select cell $name
-    set b [box values]
-    set dx [expr {round($x / 0.005) - ([lindex $b 0] + [lindex $b 2]) / 2}]
-    set dy [expr {round($y / 0.005) - ([lindex $b 1] + [lindex $b 3]) / 2}]
-    move to [expr {[lindex $b 0] + $dx}]i [expr {[lindex $b 1] + $dy}]i
-    select clear
-}
-
-proc dither::half {l} { expr {$l / 2.0 + 0.8} }
-proc dither::sd {l} { expr {$l / 2.0 + 0.145} }
-
-proc dither::point {net x} {
-    upvar 1 points points
-    if {![info exists points($net)] || [lsearch -real $points($net) $x] < 0} {
-        lappend points($net) $x
-    }
-}
-
-proc dither::track {net} {
-    upvar 1 row row channel channel pitch pitch
-    return [expr {$channel + 0.35 + $pitch * $row($net)}]
 }
 
 #---------------------------------------------------------------- block
@@ -174,22 +120,8 @@ proc draw_angmod_dither {} {
         set bottom($net) [tcl::mathfunc::min {*}$points($net)]
     }
 
-    set rows {}
     array set row {}
-    set order {}
-    foreach net [array names points] {
-        if {[llength $points($net)] < 2} continue
-        lappend order [list [tcl::mathfunc::min {*}$points($net)] $net]
-    }
-    foreach item [lsort -real -index 0 [lsort -index 1 $order]] {
-        lassign $item start net
-        set index 0
-        while {$index < [llength $rows] && [lindex $rows $index] > $start - 1.0} { incr index }
-        set finish [tcl::mathfunc::max {*}$points($net)]
-        if {$index == [llength $rows]} { lappend rows $finish } else { lset rows $index $finish }
-        set row($net) $index
-    }
-    set tracks [llength $rows]
+    set tracks [paint::pack points row]
 
     set channel [expr {$ybottom + $widest_n + 1.83}]
     set ytop    [expr {$channel + $pitch * $tracks + 0.6 + $widest_p + 1.48}]

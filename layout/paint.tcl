@@ -2,7 +2,12 @@
 # paint.tcl    Painting helpers shared by the layout scripts
 #-------------------------------------------------------------------------------
 
+# Every script sources this file, so it is read once. A second reading would
+# redefine the procedures that the block namespaces import.
+if {[info exists ::paint::loaded]} { return }
+
 namespace eval paint {
+    variable loaded 1
     variable dir [file dirname [file normalize [info script]]]
     variable vias
     variable nesting
@@ -146,4 +151,93 @@ proc paint::pin {net x1 y1 x2 y2 {layer metal2}} {
 proc paint::port {net layer x y} {
     rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     label $net FreeSans 0.2um 0 0 0 c $layer
+}
+
+#---------------------------------------------------------------- row blocks
+
+# Helpers of the blocks drawn as rows of devices over a routing channel
+namespace eval paint {
+    namespace export via1 via2 mcon mos centre half sd point track pack
+}
+
+proc paint::via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    paint::via via1 $x $y 0.26 0.26
+}
+
+proc paint::via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    paint::via via2 $x $y 0.28 0.28
+}
+
+proc paint::mcon {x y} {
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    paint::via mcon $x $y 0.17 0.17
+}
+
+#---------------------------------------------------------------- devices
+
+# Each device is centred on its guard ring. NMOS gates are contacted on top
+# and PMOS gates at the bottom, so that both face the routing channel.
+proc paint::mos {name kind w l x y} {
+    box 0 0 0 0
+    if {[string match nfet* $kind]} {
+        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 topc 1 botc 0
+    } else {
+        magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf 1 topc 0 botc 1
+    }
+    centre $name $x $y
+}
+
+# Move a placed cell so that its bounding box is centred at (x, y)
+proc paint::centre {name x y} {
+    select cell $name
+    set b [box values]
+    set dx [expr {round($x / 0.005) - ([lindex $b 0] + [lindex $b 2]) / 2}]
+    set dy [expr {round($y / 0.005) - ([lindex $b 1] + [lindex $b 3]) / 2}]
+    move to [expr {[lindex $b 0] + $dx}]i [expr {[lindex $b 1] + $dy}]i
+    select clear
+}
+
+# Half width of a guard ring
+proc paint::half {l} { expr {$l / 2.0 + 0.8} }
+
+# Offset of a source or drain contact from the gate centre
+proc paint::sd {l} { expr {$l / 2.0 + 0.145} }
+
+# Channel point of a net, kept once for each x
+proc paint::point {net x} {
+    upvar 1 points points
+    if {![info exists points($net)] || [lsearch -real $points($net) $x] < 0} {
+        lappend points($net) $x
+    }
+}
+
+proc paint::track {net} {
+    upvar 1 row row channel channel pitch pitch
+    return [expr {$channel + 0.35 + $pitch * $row($net)}]
+}
+
+# Channel tracks for the nets that join two or more points, packed from the
+# left, lowest track first, with 1 um between the nets on one track. Sets
+# row(net) in the caller and returns the number of tracks.
+proc paint::pack {pointsvar rowvar} {
+    upvar 1 $pointsvar points $rowvar row
+    set ends {}
+    set order {}
+    foreach net [array names points] {
+        if {[llength $points($net)] < 2} continue
+        lappend order [list [tcl::mathfunc::min {*}$points($net)] $net]
+    }
+    foreach item [lsort -real -index 0 [lsort -index 1 $order]] {
+        lassign $item start net
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] > $start - 1.0} { incr index }
+        set finish [tcl::mathfunc::max {*}$points($net)]
+        if {$index == [llength $ends]} { lappend ends $finish } else { lset ends $index $finish }
+        set row($net) $index
+    }
+    return [llength $ends]
 }

@@ -10,10 +10,10 @@ over a 2 kHz band, and a sinc2 decimator by 256 turns its bitstream into
 The comparator is a clocked StrongARM latch with no static current, in place of
 the usual statically biased preamplifier. The loop shapes the latch's offset and
 noise out of the band, and the integrator swing absorbs them. Every block is a
-hand-written SPICE subcircuit on the kit's devices. The integrator core (OTA,
-CMFB, switches and the common-centroid capacitor array) is drawn by one Magic
-script from the kit's device generators, and every bench that contains it
-simulates its extracted netlist.
+hand-written SPICE subcircuit on the kit's devices, drawn by a Magic script of
+its own from the kit's device generators. The whole modulator is one drawn
+block with a LEF, and every bench simulates the extracted netlists of the
+drawn blocks.
 
 ```
              clk --> clockgen --> p1 p1d p2 p2d (and complements)
@@ -111,13 +111,13 @@ set up and run everything from a clone:
 
 ```
 bash .ci/run          # installs the Python packages into build/venv, then make test
-make layout           # draws the integrator into build/layout/angmod_integrator.gds
+make layout           # draws every block and the top into build/layout, with the top's LEF
 make sim              # the whole modulator at typical, +0.5 FS: corrected mean, bit count, power
 make model            # the loop model's amplitude sweep on the typical parameter file
 make decimator        # the decimator's Icarus bench and reset test
 make flow             # the decimator through the stock sky130hd flow, into build/flow
 make crossings        # short benches and the model at the five crossings of the ranges (outside CI)
-make png              # doc/angmod_integrator_layout.png, with KLayout's Python module ($PYTHON_EXE)
+make png              # the layout pictures in doc/, with KLayout's Python module ($PYTHON_EXE)
 make plots            # the datasheet's curves from the last make test, with matplotlib
 ```
 
@@ -125,11 +125,14 @@ make plots            # the datasheet's curves from the last make test, with mat
 CI does not need it.
 
 `make test` runs the pytest tests of the measurement code, draws the layout,
-runs `signoff run` on every configuration in `signoff/` (the modulator's, of
-kind models, and the drawn integrator's, of kind analog), then prints
-`signoff/pending`. `signoff` is the project's sign-off, and only its last line
-decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-item that failed is on the pending list.
+runs `signoff run` on every configuration in `signoff/`, then prints
+`signoff/pending`. The modulator's configuration (kind models) runs on every
+core, while the five drawn blocks' configurations (kind analog: comparator,
+clock generator, dither, integrator and the whole modulator) run beside it on
+two more, and each log is printed once both are done. `signoff` is the
+project's sign-off, and only its last line decides: only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every item that failed is on the
+pending list.
 
 ## 3 Signal interface
 
@@ -145,16 +148,31 @@ The modulator's ports are listed below.
 | ibias | input | 1 uA into the pin | bias of the OTA and the CMFB reference |
 | bit | output | 0 / vdd | decision, set after the rising edge of phase 1; to be registered on the next rising clk edge |
 
+The drawn block's LEF puts each pin as a 0.6 um square on the block's edge,
+with everything else as obstruction. The block is 218.0 × 127.0 um, and the
+table below gives the pins in the LEF's coordinates.
+
+| Pin | Edge | Layer | Centre (um) |
+|---|---|---|---|
+| vdd | top | metal3 | x = -7.8 |
+| vss | bottom | metal3 | x = 203.8 |
+| inp, refp, vcm, refn, inn | left | metal2 | y = 49.13, 47.93, 40.00, 32.07, 30.87 |
+| clk | left | metal2 | y = -27.13 |
+| ibias | top | metal4 | x = 151.0 |
+| bit | bottom | metal2 | x = 193.98 |
+
 The decimator's ports (clk, rst_n, bit_in, word, valid) are listed in the
 datasheet, section 2.
 
 ## 4 Blocks
 
-The cells are in `cells/`, one block a file. The integrator is the drawn cell:
-it is listed with its layout, and its leaves are listed without one so that
-LVS finds their subcircuits. The comparator, the clock generator and the
-dither stay schematics, and the testbenches include the modulator level. The
-decimator is `rtl/angmod_sinc2.sv` and the loop model `model/angmod_model.sv`.
+The cells are in `cells/`, one block a file. The integrator, comparator, clock
+generator and dither are the drawn leaves of the modulator's configuration,
+each with its layout, and the integrator's own leaves are listed without one
+so that LVS finds their subcircuits. The whole modulator has a configuration
+of its own in which only the top is drawn. The decimator is
+`rtl/angmod_sinc2.sv` with its clock-gate wrapper `rtl/angmod_clock_gate.sv`,
+and the loop model is `model/angmod_model.sv`.
 
 | Cell | Contents |
 |---|---|
@@ -163,11 +181,11 @@ decimator is `rtl/angmod_sinc2.sv` and the loop model `model/angmod_model.sv`.
 | angmod_caps | Cs (100 fF) and Ci (300 fF) of each side in 50 fF cap_mim_m3_1 units |
 | angmod_ota | folded-cascode OTA in weak inversion and its bias from ibias |
 | angmod_cmfb | switched-capacitor common-mode feedback |
-| angmod_clockgen | two-phase non-overlapping clock generator with delayed phases |
-| angmod_dither | Johnson counter of four kit latches on p1 and p2, a line delay, and a 9.5 fF MIM plate a side onto the summing nodes, driven between refn and refp |
-| angmod_comparator | StrongARM latch and SR latch |
+| angmod_clockgen | drawn: two-phase non-overlapping clock generator with delayed phases |
+| angmod_dither | drawn: Johnson counter of four kit latches on p1 and p2, a line delay, and a 9.5 fF MIM plate a side onto the summing nodes, driven between refn and refp |
+| angmod_comparator | drawn: StrongARM latch with a cross-quad input pair, and SR latch |
 | angmod_integrator | drawn: sampler, DAC, capacitors, OTA and CMFB, with split loop ports |
-| angmod_modulator | top level: integrator, clock generator, comparator and dither |
+| angmod_modulator | drawn top: integrator, clock generator, comparator and dither, with its LEF |
 
 ## 5 Testbenches
 
@@ -185,15 +203,20 @@ sign-off tool hands them for the corner.
 | modulator | mean_error, power_uw (and corrected_mean, ones, bits, capture_misses) |
 | modulator_offset | offset_mv under mismatch, 10 samples |
 | startup | settle_us from a supply ramp of 10 us, and the common-mode errors over the last 10 us |
-| integrator_loop | gain_db, phase_margin_deg, cm_phase_margin_deg, hold-phase margins |
-| settling | sampling_error_pct, integration_error_pct, output extremes of the step, and the dither's delay, change and settling error |
+| integrator_loop | gain_db, phase_margin_deg, cm_phase_margin_deg, hold-phase margins; its post script refuses a fallback operating point |
+| settling | sampling_error_pct, integration_error_pct, hold_step_mv, decision_ratio, output extremes of the step, and the dither's delay, change and settling error |
 | comparator | offset_mv, resolve_ns, energy_fj, 30 samples |
 | clockgen | nonoverlap_ns, delay_ns, skew_ns, power_uw |
 | integrator_alone | the loop bench's figures on the integrator alone, loaded by the comparator's input stage as kit devices (its configuration reads phase_margin_deg) |
 | model | command: block parameters of the corner, the model's SNDR sweep (peak_sndr_db, sndr_db_m*), the near-zero sweep with the RTL decimator (near_zero_lsb, state_peak_v) and the noise estimates |
 | agreement | command: corrected means of the transistor modulator and the model at the same corner and input, 64 bits (mean_difference) |
 | decimator | command: failures of the self-checking bench around the model, unknown_outputs of the reset test |
-| decimator_flow | command: route_violations, setup_slack_ns, hold_slack_ns, power_uw from the stock flow |
+| decimator_flow | command: route_violations, setup_slack_ns, hold_slack_ns, and power_uw from the routed netlist's activity at 0 and +0.5 FS |
+| comparator_alone | resolve_ns of the extracted comparator for 1 mV beyond its own offset |
+| clockgen_alone | nonoverlap_ns, delay_ns, p2_skew_ns, power_uw of the extracted clock generator under the integrator's load |
+| dither_alone | step_mv, step_max_mv and edge_delay_ns of the extracted dither on the summing nodes' load |
+| modulator_drawn | the modulator bench on the whole extracted top, 64 counted bits at +0.5 FS (mean_error, power_uw) |
+| converter | command: the whole extracted top at tt and +0.5 FS and the routed decimator (converter_power_uw) |
 
 The loop benches share `bench/integrator_fixture.inc` (sources, frozen clock
 levels, DC paths and Tian's probes) and `bench/integrator_analysis.inc` (the
@@ -201,24 +224,37 @@ analysis).
 
 ## 6 Layout
 
-`layout/angmod_integrator.tcl` draws the integrator with `magic::gencell` and
-paints every wire itself. The four blocks sit left to right on one horizontal
-axis of symmetry, with the positive half above it: the sampler and DAC
-switches, the capacitor array, the OTA and the CMFB. The array holds the 16
-units as a 4 × 4 common-centroid pattern inside a ring of 20 dummy units tied
-to vss, with each side's Cs and Ci centred on the array's centre. The OTA's
-input pair is a common-centroid quad inside a ring of dummies, and its current
-sources are interleaved columns of identical units. The CMFB's sense and
-refresh capacitors are mirror pairs. The supply rails run above and below the
-blocks on metal3, and the clock bus runs below them. The summing nodes and the
-OTA inputs (sum_p and ota_p, sum_n and ota_n) end in labelled stubs facing each
-other across the gap between the array and the OTA, where the modulator level
-joins them.
+Each drawn block is one Magic script in `layout/`, named after its cell, that
+places the kit's device generators (`magic::gencell`) and paints its own wires
+over the shared painting helpers of `layout/paint.tcl`. The integrator's
+switches, capacitor array with CMFB, and OTA are files of their own
+(`int_sw.tcl`, `int_caps.tcl`, `int_ota.tcl`), assembled by
+`angmod_integrator.tcl`. `angmod_modulator.tcl` draws the four blocks,
+places them and joins them by straight wires, and writes the LEF.
 
-![Layout of the integrator](doc/angmod_integrator_layout.png)
+The integrator keeps its four sub-blocks on one horizontal axis of symmetry:
+the capacitor array holds the 16 units as a 4 × 4 common-centroid pattern
+inside a ring of dummies, with grounded trunks between the bottom-plate and
+summing-node trunks, and the OTA's input pair is a common-centroid quad. The
+comparator's input pair is a cross-quad of halves between dummies, with the
+latch mirrored about the cell's axis, its inputs entering at the top and its
+clock and outputs leaving at the bottom. The clock generator is one row of
+gate columns whose eight phases leave its top edge as a bus, with p2 and p2b
+as a matched pair. The dither's plates sit at its top edge, where the
+summing-node lines arrive.
 
-The picture is made by `layout/plot_layout.py` (`make png`) from the GDS of
-the same script.
+In the top, the clock generator, dither and comparator hang from one row
+below the integrator. The phase bus runs between the integrator and that
+row, and a second bus under the row carries p1 and p2 to the dither and the
+comparator and the decision back. The comparator's inputs rise on metal4
+beside the CMFB and drop onto the OTA's output columns, and the dither's
+plates reach the summing nodes on metal4 with a grounded strip between the
+two lines.
+
+![Layout of the whole modulator](doc/angmod_modulator_layout.png)
+
+The pictures are made by `layout/plot_layout.py` (`make png`) from the GDS of
+the same scripts.
 
 ## 7 Documents
 
