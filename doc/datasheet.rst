@@ -145,12 +145,12 @@ resistors and capacitors).
 =============================
 
 The table below gives the worst figure over the three corners unless the
-condition names one. Every figure comes from the CI run of commit 105bb17
-(``bash .ci/run`` in a fresh clone, 2026-12-23). The column Source says
-what was simulated: the model (the real-number loop model with the block
-parameters of the same corner), extracted (the drawn integrator's extracted
-netlist with the comparator, clock generator and dither as schematics),
-schematic, or the decimator's RTL and routed netlist.
+condition names one. Every figure comes from the CI run named in section 10
+(``bash .ci/run`` in a fresh clone, 2026-12-24). The column Source says what
+was simulated: the model (the real-number loop model with the block
+parameters of the same corner), extracted (the four drawn leaves' extracted
+netlists under the schematic top), top (the whole modulator extracted as one
+block), or the decimator's RTL and routed netlist.
 
 .. list-table::
    :header-rows: 1
@@ -163,41 +163,56 @@ schematic, or the decimator's RTL and routed netlist.
      - Source
    * - Peak SNDR in 2 kHz
      - tt, ss_cold, ff_hot
-     - 72.8, 73.3, 72.8 dB
+     - 72.86, 72.89, 73.17 dB
      - ≥ 62 dB (66 dB stretch)
      - model
    * - Worst decimated word, DC input
      - near 0 FS and across ±0.9 FS
-     - 0.94 LSB at 10 bits
+     - 1.00 LSB at 10 bits
      - ≤ 1 LSB
      - model and RTL
    * - Corrected-mean error
      - tt, -0.5, 0 and +0.5 FS, 128 bits
-     - 5.9e-4 FS
+     - 5.2e-4 FS
      - ≤ 0.003 FS
      - extracted
    * - Corrected-mean error
      - every corner, -0.5, 0 and +0.5 FS
-     - 1.13e-3 FS
+     - 1.48e-3 FS
      - ≤ 0.005 FS
      - extracted
+   * - Corrected-mean error, whole top
+     - every corner, +0.5 FS, 64 bits
+     - 4.6e-4 FS
+     - ≤ 0.005 FS
+     - top
    * - Model against transistors
      - ±0.5 FS, 64 bits, every corner
-     - 1.08e-3 FS
+     - 1.44e-3 FS
      - ≤ 0.003 FS
      - model, extracted
    * - Offset, untrimmed
      - tt, sigma of 10 mismatch samples
-     - 2.67 mV
+     - 2.68 mV
      - reported
      - extracted
    * - Modulator power
-     - tt (ss_cold, ff_hot)
-     - 14.7 (12.8, 16.7) uW
+     - tt (ss_cold, ff_hot), 0 FS
+     - 15.6 (13.6, 17.9) uW
      - ≤ 40 uW at tt
      - extracted
+   * - Modulator power, whole top
+     - tt (ss_cold, ff_hot), +0.5 FS
+     - 16.0 (13.9, 18.4) uW
+     - ≤ 40 uW at tt
+     - top
+   * - Converter power
+     - tt, +0.5 FS, with the decimator
+     - 19.85 uW
+     - ≤ 20 uW
+     - top, routed
    * - Start-up
-     - supply ramp of 10 us from 0 V
+     - supply ramp of 10 us from 0 V, also 10 mismatch samples
      - 20.3 us
      - ≤ 100 us
      - extracted
@@ -208,58 +223,68 @@ schematic, or the decimator's RTL and routed netlist.
      - extracted
    * - OTA DC gain
      - ff, 1.62 V, 85 C
-     - 61.3 dB
+     - 61.4 dB
      - ≥ 60 dB
      - extracted
    * - Phase margin, differential
      - phase 2 (phase 1)
-     - 79.4 (76.8) deg
+     - 81.5 (73.3) deg
      - ≥ 60 deg
      - extracted
    * - Phase margin, common mode
      - phase 2 (phase 1)
-     - 88.5 (73.6) deg
+     - 73.6 (87.0) deg
      - ≥ 60 deg
      - extracted
    * - Sampling settling error
-     - ss_cold, largest step
-     - 3.9e-4 %
+     - ss_cold, largest step (input at 1.0 V)
+     - 2.8e-3 % (1.0e-4 %)
      - ≤ 0.1 %
      - extracted
    * - Integration settling error
      - ss_cold, largest step
-     - 9.9e-4 %
+     - 0.011 %
      - ≤ 0.1 %
+     - extracted
+   * - Held-state step in phase 1
+     - no dither edge
+     - 1.87 mV
+     - ≤ 2 mV
+     - extracted
+   * - Comparator input at the decision
+     - over the settled state, kickback included
+     - 0.919
+     - ≥ 0.9
      - extracted
    * - Comparator decision time
      - 1 mV beyond offset, 30 samples
-     - 3.75 ns
+     - 4.02 ns
      - ≤ 100 ns
-     - schematic
+     - extracted
    * - Comparator offset
      - sigma of 30 samples
-     - 4.27 mV
+     - 5.24 mV
      - ≤ 10 mV
-     - schematic
+     - extracted
    * - Comparator energy
      - per decision, 30 samples
-     - 282 fJ
+     - 276 fJ
      - ≤ 300 fJ (stretch)
-     - schematic
+     - extracted
    * - Clock non-overlap, delay
      - ff_hot
-     - 6.45 ns, 4.66 ns
+     - 8.88 ns, 7.28 ns
      - 3 to 20 ns, ≥ 2 ns
-     - schematic
+     - extracted
    * - Decimator setup, hold slack
      - slow and fast Liberty, 5% derate
-     - 867.7 ns, 0.261 ns
+     - 868.2 ns, 0.131 ns
      - ≥ 0 ns
      - routed
    * - Decimator power
-     - typical Liberty, 1.024 MHz
-     - 13.1 uW
-     - reported
+     - typical Liberty, activity of its bench at 0 and +0.5 FS
+     - 3.85 uW
+     - ≤ 5 uW
      - routed
 
 The mismatch rows of the loop, settling and clock-generator benches
@@ -293,9 +318,9 @@ corner are given in the table below.
      - 22.4 uV
      - 27.8 uV
    * - OTA noise in band
-     - 20.9 uV
-     - 16.1 uV
-     - 23.8 uV
+     - 18.5 uV
+     - 15.5 uV
+     - 21.1 uV
    * - OTA thermal density at its input
      - 102 nV/rtHz
      - 83 nV/rtHz
@@ -305,7 +330,7 @@ corner are given in the table below.
      - 22 kHz
      - 11 kHz
 
-Their sum, about 33 uV rms at tt, is 11 dB below the 116 uV of in-band noise
+Their sum, about 31 uV rms at tt, is 11 dB below the 116 uV of in-band noise
 that the model's peak SNDR at -2 dBFS implies, so that figure is set mainly by
 the first-order loop and the dither.
 
@@ -313,10 +338,10 @@ the first-order loop and the dither.
 -----------------------
 
 The modulator's power counts vdd, the reference inputs, vcm and ibias at
-vdd. Only the total is measured on the whole modulator. The clock generator
-is measured on its own bench, the comparator from its energy per decision,
-and the integrator and dither are the rest. The table below gives the
-figures at tt.
+vdd. It is measured whole, on the four drawn leaves and on the whole drawn
+top. The clock generator is measured on its own extracted bench, the
+comparator from its energy per decision, and the integrator and dither are
+the rest. The table below gives the figures at tt.
 
 .. list-table::
    :header-rows: 1
@@ -324,25 +349,33 @@ figures at tt.
    * - Block
      - Power at tt
      - Source
-   * - Whole modulator
-     - 14.6 to 14.7 uW
+   * - Whole drawn top, +0.5 FS
+     - 16.0 uW
+     - modulator_drawn bench, top
+   * - Modulator, four drawn leaves
+     - 15.5 to 15.6 uW
      - modulator bench, extracted
    * - Clock generator
-     - 1.18 uW
-     - clockgen bench, schematic
+     - 1.91 uW
+     - clockgen bench, extracted
    * - Comparator and SR latch
-     - 0.22 uW (212 fJ at 1.024 MHz)
-     - comparator bench, schematic
+     - 0.21 uW (208 fJ at 1.024 MHz)
+     - comparator bench, extracted
    * - Integrator, bias and dither
-     - 13.2 uW
+     - 13.4 uW
      - by difference
    * - Decimator
-     - 13.1 uW
-     - the flow's power report, typical Liberty
+     - 3.85 uW
+     - routed netlist's activity at 0 and +0.5 FS, typical Liberty
+   * - Converter
+     - 19.85 uW
+     - converter bench, top and routed
 
-The decimator's power is held in its 96 flip-flops and clock tree at the
-full clock rate. The combs and the output register load once in 256 clocks,
-so clock gating them would cut it, which was not done.
+The top's buses and straps add about 0.45 uW to the leaves' figure, and the
+clock generator's own wiring about 0.8 uW to its schematic's 1.10 uW (design
+notes, section 9.7). The decimator clocks its integrators, phase counter,
+strobe and valid on the free-running clock and its once-a-word registers on
+two gated clocks (the decimator's own document, section 7).
 
 6. Decimator interface and timing
 =================================
@@ -391,7 +424,7 @@ single clock of 50% duty is enough. The decimator must run on the same clock
 edge that the modulator's phase 1 begins with.
 
 Input. Each input pin charges the 100 fF sampling capacitor once a cycle.
-Through 10 kOhm the sampled step settles to 3.9e-4 % within phase 1 at
+Through 10 kOhm the sampled step settles to 2.8e-3 % within phase 1 at
 ss_cold. A larger source impedance was not simulated.
 
 Start-up. The common modes settle within 20.3 us of the supply reaching
@@ -402,7 +435,7 @@ first valid word is a full window of settled bits.
 =============================
 
 Each curve below was drawn by ``make plots`` (python/angmod/plots.py) from
-the run folders of the CI run of commit 105bb17.
+the run folders of the CI run of commit @COMMIT@.
 
 .. figure:: angmod_sndr.png
 
@@ -415,11 +448,11 @@ the run folders of the CI run of commit 105bb17.
 .. figure:: angmod_mean_error.png
 
    Corrected-mean error against DC input at each corner, transistors with the
-   extracted integrator, 128 counted bits.
+   four drawn leaves extracted, 128 counted bits.
 
 .. figure:: angmod_comparator_offset.png
 
-   Comparator offset under mismatch at tt, 30 samples, schematic.
+   Comparator offset under mismatch at tt, 30 samples, extracted comparator.
 
 9. Layout
 =========
@@ -535,12 +568,14 @@ the drawing taught (sections 2.4, 2.5, 6.7 to 6.9 and 9).
 10. Verification
 ================
 
-Every figure above comes from ``signoff run`` on the two configurations in
-signoff/, whose last lines read SIGNOFF PASS for both in the CI run of
-commit 105bb17 (1444 s of wall time on 8 cores). Four planted faults (the
-clock generator's ramp, the layout's shared column, the dither counter's
-feedback and the decimator's early valid) are each caught by the row they
-aim at. Not run in CI: periodic noise analysis, which ngspice lacks; the
-crossings of the ranges beyond the three corners, which ``make crossings``
-runs and doc/crossings.rst records; and any layout of the comparator, clock
-generator, dither or decimator as part of one die.
+Every figure above comes from ``signoff run`` on the six configurations in
+signoff/, whose last lines read SIGNOFF PASS for each in the CI run of commit
+@COMMIT@ (@WALL@ s of wall time on 8 cores). Six planted faults (the clock
+generator's ramp, the integrator layout's shared column, the dither
+counter's feedback, the decimator's early valid, the comparator layout's
+crossed latch and the top's p2 bus track) are each caught by the row or the
+LVS they aim at. Not run in CI: periodic noise analysis, which ngspice lacks;
+the crossings of the ranges beyond the three corners, which ``make
+crossings`` runs and doc/crossings.rst records (last run before the
+comparator, clock generator and dither were drawn); antenna rules; and the
+decimator's layout as part of one die with the modulator.

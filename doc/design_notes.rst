@@ -1151,16 +1151,18 @@ comparator's kickback cut the differential input at the decision to 0.74 to
 0.78 of the settled state (settling bench, -0.64 V state, extracted
 integrator, three corners). The CMFB now refreshes in phase 1 and shares in
 phase 2, so nothing is switched onto outp and outn at the decision, and the
-dummy on cmfb moved to p2b with the share switches. The layout kept every
-shape, and only the clock rails of the CMFB block and their bus connections
-changed names. The least input over the 12 ns around the decision is now
-0.904 to 0.924 of the settled state, which is what the comparator's own
-kickback leaves. The row decision_input holds it to 0.9.
+dummy on cmfb moved to p2b with the share switches. The CMFB block kept
+every shape, only its clock rails were renamed, and the integrator's bus
+drops to them moved. The least input over the 12 ns around the decision was
+then 0.904 to 0.924 of the settled state, and it is 0.919 to 0.939 with the
+final comparator (section 2.5), which is what the comparator's own kickback
+leaves. The row decision_input holds it to 0.9.
 
 Sharing in phase 2 loads the OTA during integration, so the integration
-error at ss_cold rose from 1.0e-3 % to 0.028 % (0.035 % at +0.22 FS), and to
-0.081 % at ff_hot, where no row applies. The specification's 0.1 % still
-holds at ss_cold.
+error at ss_cold rose from 1.0e-3 % to 0.011 % in the CI run that the README
+names (0.037 % in the worst mismatch sample), against 0.022 % at tt and
+6.8e-3 % at ff_hot in the same run. An earlier run at ff_hot with the first
+comparator read 0.081 %. The specification's 0.1 % holds at ss_cold.
 
 9.3 CMFB switches at the slow corner
 ------------------------------------

@@ -122,7 +122,7 @@ def mean_error(run_folder, run, out):
     axes.set_xlabel("DC input (FS)")
     axes.set_ylabel("Corrected mean error (mFS)")
     axes.legend(fontsize=8)
-    finish(axes, "Corrected-mean error against DC input, extracted integrator", run,
+    finish(axes, "Corrected-mean error against DC input, extracted blocks", run,
            os.path.join(out, "angmod_mean_error.png"))
 
 
@@ -149,7 +149,7 @@ def comparator_offset(run_folder, run, out):
     axes.set_xlabel("Comparator offset (mV)")
     axes.set_ylabel("Samples")
     axes.legend(fontsize=8, loc="upper right")
-    finish(axes, "Comparator offset under mismatch, schematic", run,
+    finish(axes, "Comparator offset under mismatch, extracted", run,
            os.path.join(out, "angmod_comparator_offset.png"))
 
 

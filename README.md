@@ -6,6 +6,8 @@ It converts near-DC battery, rail and temperature voltages of ±0.9 V
 differential at a 0.9 V common mode, clocked at 1.024 MHz with an OSR of 256
 over a 2 kHz band, and a sinc2 decimator by 256 turns its bitstream into
 17-bit words at 4 kHz. The datasheet is `doc/datasheet.rst`.
+The sign-off tool `signoff` is required, and only its last line `SIGNOFF PASS`
+means signed off.
 
 The comparator is a clocked StrongARM latch with no static current, in place of
 the usual statically biased preamplifier. The loop shapes the latch's offset and
@@ -30,74 +32,112 @@ drawn blocks.
 The table below gives every row of the specification and the project's own
 rows, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every
-figure comes from the CI run of commit 105bb17 on 2026-12-23 (`bash .ci/run`
-in a fresh clone with an empty HOME, 1444 s of wall time on 8 cores). The CI
-run of its parent 979a50b gave the same table to the printed digits. The
-last lines were `SIGNOFF PASS` for `signoff/angmod.toml` (36 of 36 spec
-items, 3 of 3 faults caught) and `SIGNOFF PASS` for
-`signoff/angmod_integrator.toml`.
+figure comes from the CI run of commit @COMMIT@ on 2026-12-24 (`bash .ci/run`
+in a fresh clone with an empty HOME, @WALL@ s of wall time on 8 cores). Its
+last lines were `SIGNOFF PASS` for each of the six configurations:
+`angmod.toml` (41 of 41 spec items, 3 of 3 faults caught), and
+`angmod_integrator.toml`, `angmod_comparator.toml`, `angmod_clockgen.toml`,
+`angmod_dither.toml` and `angmod_modulator.toml` (DRC, LVS, extraction,
+their rows, the LEF of the top, and 3 more faults caught).
 
-The column From names what was simulated. "Extracted" means the integrator's
-extracted layout (capacitance only) with the comparator, the clock generator
-and the dither as schematics, which carry estimated wire loads; the sign-off
-tool's own status text says "on the schematic" for these rows because those
-cells are schematics. "Model" is the real-number loop model with the block
-parameters that its bench measured at the same corner. For the five rows that
-the specification requires after extraction, the column Schematic gives the
-same benches on the integrator's schematic (`signoff sim ... --schematic` on
-the same commit, outside CI).
+The column From names what was simulated. "Extracted" means the extracted
+layouts (capacitance only) of the four drawn leaves, the integrator,
+comparator, clock generator and dither, joined by the modulator's schematic
+top. "Top" means the whole drawn modulator extracted as one block, with its
+own buses and straps. "Model" is the real-number loop model with the block
+parameters that its bench measured at the same corner. The sign-off tool's
+status text says "on the schematic" for the modulator configuration's rows
+whose benches hold the kit's flip-flop or buffer as a load, because those
+kit cells have no layout here. The column Schematic gives the same bench on
+the schematics of every drawn block (`signoff sim ... --schematic` on commit
+11cac7d, outside CI), for the rows on drawn blocks and on the whole top.
 
 | Row | Figure | Limit | Worst | Where | From | Schematic | Status |
 |---|---|---|---|---|---|---|---|
-| sndr_peak | Peak SNDR in 2 kHz | ≥ 62 dB | 72.8 dB | ff_hot | model | – | met |
-| sndr_peak_stretch | Peak SNDR in 2 kHz (stretch) | ≥ 66 dB | 72.8 dB | ff_hot | model | – | met |
-| model_agreement | Corrected mean, model against transistors, ±0.5 FS | ≤ 0.003 FS | 1.08e-3 FS | ff_hot, -0.5 FS | model, extracted | – | met |
-| mean_typical | Corrected mean error at -0.5, 0, +0.5 FS | ≤ 0.003 FS | 5.91e-4 FS | tt, -0.5 FS | extracted | – | met |
-| mean_corners | Corrected mean error, every corner, no mismatch | ≤ 0.005 FS | 1.13e-3 FS | ff_hot, -0.5 FS | extracted | – | met |
-| power | Modulator power (vdd, references, ibias at vdd) | ≤ 40 uW | 14.7 uW | tt, 0 FS | extracted | – | met |
+| sndr_peak | Peak SNDR in 2 kHz | ≥ 62 dB | 72.86 dB | tt | model | – | met |
+| sndr_peak_stretch | Peak SNDR in 2 kHz (stretch) | ≥ 66 dB | 72.86 dB | tt | model | – | met |
+| model_agreement | Corrected mean, model against transistors, ±0.5 FS | ≤ 0.003 FS | 1.44e-3 FS | ff_hot, -0.5 FS | model, extracted | – | met |
+| mean_typical | Corrected mean error at -0.5, 0, +0.5 FS | ≤ 0.003 FS | 5.19e-4 FS | tt, -0.5 FS | extracted | – | met |
+| mean_corners | Corrected mean error, every corner, no mismatch | ≤ 0.005 FS | 1.48e-3 FS | ff_hot, -0.5 FS | extracted | – | met |
+| power | Modulator power (vdd, references, ibias at vdd) | ≤ 40 uW | 15.6 uW | tt, 0 FS | extracted | – | met |
 | startup | Start-up until both common modes hold within 20 mV | ≤ 100 us | 20.3 us | ss_cold | extracted | – | met |
-| modulator_offset | Input-referred offset sigma, untrimmed (reported) | no limit | 2.67 mV | tt, 10 samples | extracted | – | reported |
+| modulator_offset | Input-referred offset sigma, untrimmed (reported) | no limit | 2.68 mV | tt, 10 samples | extracted | – | reported |
 | ota_gain | OTA DC gain, integrating, 0, ±0.6 and ±0.63 V | ≥ 60 dB | 73.4 dB | ss_cold | extracted | 73.5 dB | met |
-| ota_phase_margin | Differential loop phase margin, phase 2 | ≥ 60 deg | 79.4 deg | ff_hot | extracted | 80.3 deg | met |
-| cmfb_phase_margin | Common-mode loop phase margin, phase 2 | ≥ 60 deg | 88.5 deg | tt | extracted | 85.4 deg | met |
-| settle_sampling | Sampling step error at the end of phase 1 | ≤ 0.1 % | 3.9e-4 % | ss_cold | extracted | 1.0e-4 % | met |
-| settle_integration | Largest integration step error at the end of phase 2 | ≤ 0.1 % | 9.9e-4 % | ss_cold | extracted | 0.024 % | met |
-| comparator_resolve | Decision time for 1 mV beyond the offset | ≤ 100 ns | 3.75 ns | ss_cold, 30 samples | schematic | – | met |
-| comparator_offset | Comparator offset sigma | ≤ 10 mV | 4.27 mV | tt, 30 samples | schematic | – | met |
-| comparator_energy | Energy per decision (stretch) | ≤ 300 fJ | 282 fJ | ff_hot, 30 samples | schematic | – | met |
+| ota_phase_margin | Differential loop phase margin, phase 2 | ≥ 60 deg | 81.5 deg | ff_hot | extracted | 82.8 deg | met |
+| cmfb_phase_margin | Common-mode loop phase margin, phase 2 | ≥ 60 deg | 73.6 deg | ss_cold | extracted | 72.6 deg | met |
+| settle_sampling | Sampling step error at the end of phase 1 | ≤ 0.1 % | 2.8e-3 % | ss_cold | extracted | 7.9e-4 % | met |
+| settle_integration | Largest integration step error at the end of phase 2 | ≤ 0.1 % | 0.011 % | ss_cold | extracted | 5.1e-3 % | met |
+| comparator_resolve | Decision time for 1 mV beyond the offset | ≤ 100 ns | 4.02 ns | ss_cold, 30 samples | extracted | 2.52 ns | met |
+| comparator_offset | Comparator offset sigma | ≤ 10 mV | 5.24 mV | ff_hot, 30 samples | extracted | 4.96 mV | met |
+| comparator_energy | Energy per decision (stretch) | ≤ 300 fJ | 276 fJ | ff_hot, 30 samples | extracted | 170 fJ | met |
 | decimator_bench | sinc2 bench around the model: words that differ | 0 | 0 | once | RTL | – | met |
 | decimator_reset | Reset test: unknown outputs | 0 | 0 | once | RTL | – | met |
 | decimator_route | Violations after detailed routing | 0 | 0 | once | routed | – | met |
-| decimator_setup_slack | Setup slack, slow and fast, 5% derate | ≥ 0 ns | 867.7 ns | once | routed | – | met |
-| decimator_hold_slack | Hold slack, slow and fast, 5% derate | ≥ 0 ns | 0.261 ns | once | routed | – | met |
-| decimator_power | Decimator power at 1.024 MHz (reported) | no limit | 13.1 uW | typical Liberty | routed | – | reported |
-| integrator_margin | Phase margin of the integrator alone, phase 2 | ≥ 60 deg | 79.1 deg | ff_hot | extracted | – | met |
-| near_zero_words | Worst full-window word over DC inputs, 10-bit LSB (own row) | ≤ 1 LSB | 0.938 LSB | ss_cold, -0.5 FS | model, RTL | – | met |
-| state_range | Largest comparator input with the dither (own row) | ≤ 0.63 V | 0.626 V | ss_cold | model | – | met |
-| hold_phase_margin | Differential loop phase margin, phase 1 (own row) | ≥ 60 deg | 76.8 deg | ss_cold | extracted | – | met |
-| hold_cmfb_phase_margin | Common-mode loop phase margin, phase 1 (own row) | ≥ 60 deg | 73.6 deg | ss_cold | extracted | – | met |
-| ota_gain_low_supply | OTA gain at ff, 1.62 V, 85 C (own row) | ≥ 60 dB | 61.3 dB | ff_hot at 1.62 V | extracted | – | met |
-| settle_low_supply | Integration step error at ff, 1.62 V, 85 C (own row) | ≤ 0.1 % | 4.0e-3 % | ff_hot at 1.62 V | extracted | – | met |
-| ota_gain_mismatch | OTA gain in every sample (own row) | ≥ 60 dB | 73.1 dB | ss_cold, 10 samples | extracted | – | met |
-| ota_phase_margin_mismatch | Differential margin, phase 2, every sample (own row) | ≥ 60 deg | 79.7 deg | tt, 10 samples | extracted | – | met |
-| cmfb_phase_margin_mismatch | Common-mode margin, phase 2, every sample (own row) | ≥ 60 deg | 88.5 deg | tt, 10 samples | extracted | – | met |
-| hold_phase_margin_mismatch | Differential margin, phase 1, every sample (own row) | ≥ 60 deg | 76.2 deg | ss_cold, 10 samples | extracted | – | met |
-| hold_cmfb_phase_margin_mismatch | Common-mode margin, phase 1, every sample (own row) | ≥ 60 deg | 71.5 deg | ss_cold, 10 samples | extracted | – | met |
-| settle_sampling_mismatch | Sampling error in every sample (own row) | ≤ 0.1 % | 6.8e-4 % | ss_cold, 10 samples | extracted | – | met |
-| settle_integration_mismatch | Integration error in every sample (own row) | ≤ 0.1 % | 0.017 % | ss_cold, 10 samples | extracted | – | met |
-| clock_nonoverlap | Non-overlap of the two phases (own row) | 3 to 20 ns | 6.45 ns | ff_hot | schematic | – | met |
-| clock_delay | Fall delay of p1d and p2d (own row) | ≥ 2 ns | 4.66 ns | ff_hot | schematic | – | met |
-| clock_nonoverlap_mismatch | Non-overlap in every sample (own row) | 3 to 20 ns | 6.39 ns | ff_hot, 10 samples | schematic | – | met |
-| clock_delay_mismatch | Fall delay in every sample (own row) | ≥ 2 ns | 4.50 ns | ff_hot, 10 samples | schematic | – | met |
+| decimator_setup_slack | Setup slack, slow and fast, 5% derate | ≥ 0 ns | 868.2 ns | once | routed | – | met |
+| decimator_hold_slack | Hold slack, slow and fast, 5% derate | ≥ 0 ns | 0.131 ns | once | routed | – | met |
+| decimator_power | Decimator power at 1.024 MHz (reported) | no limit | 3.85 uW | typical Liberty | routed | – | reported |
+| integrator_margin | Phase margin of the integrator alone, phase 2 | ≥ 60 deg | 81.2 deg | ff_hot | extracted | – | met |
+| comparator_alone_resolve | Extracted comparator alone, 1 mV beyond its offset | ≤ 100 ns | 3.93 ns | ss_cold | extracted | 2.42 ns | met |
+| modulator_drawn | Corrected mean error of the whole top, +0.5 FS, 64 bits | ≤ 0.005 FS | 4.59e-4 FS | ff_hot | top | 6.03e-4 FS | met |
+| near_zero_words | Worst full-window word over DC inputs, 10-bit LSB (own row) | ≤ 1 LSB | 1.000 LSB | ss_cold, +0.5 FS | model, RTL | – | met |
+| state_range | Largest comparator input with the dither (own row) | ≤ 0.63 V | 0.6298 V | ss_cold | model | – | met |
+| hold_phase_margin | Differential loop phase margin, phase 1 (own row) | ≥ 60 deg | 73.3 deg | tt | extracted | 70.2 deg | met |
+| hold_cmfb_phase_margin | Common-mode loop phase margin, phase 1 (own row) | ≥ 60 deg | 87.0 deg | ss_cold | extracted | 80.6 deg | met |
+| ota_gain_low_supply | OTA gain at ff, 1.62 V, 85 C (own row) | ≥ 60 dB | 61.4 dB | ff_hot at 1.62 V | extracted | 61.5 dB | met |
+| settle_low_supply | Integration step error at ff, 1.62 V, 85 C (own row) | ≤ 0.1 % | 7.9e-3 % | ff_hot at 1.62 V | extracted | 0.070 % | met |
+| hold_step | Move of the held state over phase 1 (own row) | ≤ 2 mV | 1.87 mV | ff_hot | extracted | 0.51 mV | met |
+| decision_input | Comparator input at the decision over the settled state (own row) | ≥ 0.9 | 0.919 | ff_hot | extracted | 0.849 (missed) | met |
+| settle_sampling_weak | Sampling error with the positive input at 1.0 V (own row) | ≤ 0.1 % | 1.0e-4 % | ss_cold, +0.222 FS | extracted | 3.3e-3 % | met |
+| startup_mismatch | Start-up in every sample (own row) | ≤ 100 us | 20.3 us | ss_cold, 10 samples | extracted | – | met |
+| decimator_power_budget | Decimator power from its bench's activity (own row) | ≤ 5 uW | 3.85 uW | typical Liberty | routed | – | met |
+| clockgen_alone_nonoverlap | Non-overlap of the extracted clock generator alone (own row) | 3 to 20 ns | 8.88 ns | ff_hot | extracted | 6.43 ns | met |
+| clockgen_alone_delay | Fall delay of p1d and p2d, clock generator alone (own row) | ≥ 2 ns | 7.28 ns | ff_hot | extracted | 4.64 ns | met |
+| dither_alone_step | Smaller state step of the two dither edges (own row) | 44 to 62 mV | 56.0 to 61.1 mV | ff_hot, ss_cold | extracted | 52.2 to 58.2 mV | met |
+| dither_alone_step_max | Larger state step of the two dither edges (own row) | ≤ 62 mV | 61.1 mV | ss_cold | extracted | 58.3 mV | met |
+| dither_alone_delay | Dither edge after p1 rises (own row) | ≥ 10 ns | 31.0 ns | ff_hot | extracted | 24.6 ns | met |
+| modulator_drawn_power | Power of the whole top at +0.5 FS (own row) | ≤ 40 uW | 16.0 uW | tt | top | 13.3 uW | met |
+| converter_power | Whole top plus the routed decimator (own row) | ≤ 20 uW | 19.85 uW | tt, +0.5 FS | top, routed | 17.1 uW | met |
+| clock_nonoverlap | Non-overlap of the two phases (own row) | 3 to 20 ns | 8.88 ns | ff_hot | extracted | 6.43 ns | met |
+| clock_delay | Fall delay of p1d and p2d (own row) | ≥ 2 ns | 7.28 ns | ff_hot | extracted | 4.64 ns | met |
 | bit_capture | Decisions missed by the load flip-flop (own row) | 0 | 0 | every corner and input | extracted | – | met |
+| ota_gain_mismatch | OTA gain in every sample (own row) | ≥ 60 dB | 73.1 dB | ss_cold, 10 samples | extracted | – | met |
+| ota_phase_margin_mismatch | Differential margin, phase 2, every sample (own row) | ≥ 60 deg | 82.0 deg | tt, 10 samples | extracted | – | met |
+| cmfb_phase_margin_mismatch | Common-mode margin, phase 2, every sample (own row) | ≥ 60 deg | 72.8 deg | ss_cold, 10 samples | extracted | – | met |
+| hold_phase_margin_mismatch | Differential margin, phase 1, every sample (own row) | ≥ 60 deg | 73.2 deg | tt, 10 samples | extracted | – | met |
+| hold_cmfb_phase_margin_mismatch | Common-mode margin, phase 1, every sample (own row) | ≥ 60 deg | 86.9 deg | ss_cold, 10 samples | extracted | – | met |
+| settle_sampling_mismatch | Sampling error in every sample (own row) | ≤ 0.1 % | 0.011 % | ss_cold, 10 samples | extracted | – | met |
+| settle_integration_mismatch | Integration error in every sample (own row) | ≤ 0.1 % | 0.037 % | ss_cold, 10 samples | extracted | – | met |
+| clock_nonoverlap_mismatch | Non-overlap in every sample (own row) | 3 to 20 ns | 8.80 ns | ff_hot, 10 samples | extracted | 6.37 ns | met |
+| clock_delay_mismatch | Fall delay in every sample (own row) | ≥ 2 ns | 7.20 ns | ff_hot, 10 samples | extracted | 4.49 ns | met |
 
-The mismatch rows on the loop bench also hold its check that the output
-common mode is within 5 mV of vcm in every sample. The drawn integrator passes
-DRC (the kit's KLayout deck and Magic's full rules) and LVS (141 devices and
-26 ports) on an area of 14,593 um². The four planted faults are caught: the
-clock generator's short ramp by clock_nonoverlap, the layout's shared column by
-LVS, the dither counter's lost inverter by near_zero_words, and the
-decimator's early valid by decimator_bench.
+Three own rows sit at their limits. near_zero_words reads exactly 1 LSB at
+ss_cold (one word 64 counts off at +0.5 FS), state_range is 0.2 mV under
+0.63 V, and converter_power is 0.15 uW under 20 uW. On the schematics,
+decision_input misses (0.849), because the schematics lack the outputs'
+wiring that shares the comparator's kickback (design notes, section 9.8);
+the row is met on the extracted netlists that sign-off judges.
+
+The table below gives each drawn block from the same CI run: its size from
+the sign-off tool, the devices of its extracted netlist, and LVS.
+
+| Block | Size (um) | Area (um²) | Devices (extracted) | Wiring (fF) | DRC, LVS |
+|---|---|---|---|---|---|
+| angmod_integrator | 191.8 × 76.1 | 14,593 | 175 | 1,003 | clean, match |
+| angmod_comparator | 17.2 × 28.0 | 481.6 | 30 | 58.6 | clean, match |
+| angmod_clockgen | 110.1 × 17.9 | 1,971.9 | 64 | 218.5 | clean, match |
+| angmod_dither | 64.3 × 21.7 | 1,393.0 | 87 | 108.4 | clean, match |
+| angmod_modulator | 218.0 × 127.0 | 27,686 | 356 | 1,580.9 | clean, match, LEF checked |
+
+The converter (the whole drawn modulator and the routed decimator) takes
+19.85 uW at tt and +0.5 FS: 16.00 uW for the modulator with its top wiring
+and 3.85 uW for the decimator. With the model's peak SNDR at tt (72.86 dB)
+its figure of merit, SNDR + 10 log10(2 kHz / P), is 152.9 dB.
+
+Six planted faults are caught, each a patch applied to a copy: the clock
+generator's short ramp by clock_nonoverlap, the integrator layout's shared
+column by LVS, the dither counter's lost inverter by near_zero_words, the
+decimator's early valid by decimator_bench, the comparator layout's crossed
+latch by LVS, and the top's p2 bus track drawn at p1's height by LVS.
 
 `signoff/pending`, which CI prints, is empty: every row, cell and fault of
 the specification is built, measured and met.
@@ -261,10 +301,12 @@ the same scripts.
 - `doc/datasheet.rst`: the datasheet, with its curves.
 - `doc/model.rst`: the real-number model, its parameters and the SNDR
   definition.
-- `doc/decimator.rst`: the decimator's ports, latency, first valid word and
-  timing.
+- `doc/decimator.rst`: the decimator's ports, latency, first valid word,
+  timing, clock gating and power.
 - `doc/design_review.rst`: faults found in the plan, their fixes and the runs
   that cover them.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
 - `doc/crossings.rst`: the short benches at the five crossings of the ranges,
-  with the command that made them.
+  with the command that made them. It was last run before the comparator,
+  clock generator and dither were drawn, and was not run again for the
+  drawn modulator.
