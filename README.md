@@ -32,8 +32,8 @@ drawn blocks.
 The table below gives every row of the specification and the project's own
 rows, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every
-figure comes from the CI run of commit @COMMIT@ on 2026-12-24 (`bash .ci/run`
-in a fresh clone with an empty HOME, @WALL@ s of wall time on 8 cores). Its
+figure comes from the CI run of commit f19e428 on 2026-12-24 (`bash .ci/run`
+in a fresh clone with an empty HOME, 1896 s of wall time on 8 cores). Its
 last lines were `SIGNOFF PASS` for each of the six configurations:
 `angmod.toml` (41 of 41 spec items, 3 of 3 faults caught), and
 `angmod_integrator.toml`, `angmod_comparator.toml`, `angmod_clockgen.toml`,
@@ -49,8 +49,9 @@ parameters that its bench measured at the same corner. The sign-off tool's
 status text says "on the schematic" for the modulator configuration's rows
 whose benches hold the kit's flip-flop or buffer as a load, because those
 kit cells have no layout here. The column Schematic gives the same bench on
-the schematics of every drawn block (`signoff sim ... --schematic` on commit
-11cac7d, outside CI), for the rows on drawn blocks and on the whole top.
+the schematics of every drawn block (`signoff sim ... --schematic` outside CI,
+on commits d9da8a8 and f19e428, whose circuits and benches are those of the
+CI run), for the rows on drawn blocks and on the whole top.
 
 | Row | Figure | Limit | Worst | Where | From | Schematic | Status |
 |---|---|---|---|---|---|---|---|
