@@ -224,13 +224,7 @@ proc draw_angmod_clockgen {} {
         paint::pin $net [expr {$xt - 0.16}] [expr {$height - 0.6}] [expr {$xt + 0.16}] $height
     }
 
-    rect metal3 0 0 $width 1.6
-    rect metal3 0 [expr {$height - 1.6}] $width $height
-    paint::flush
-    box [u 0.2] [u 0.2] [u 1.4] [u 1.4]
-    label vss FreeSans 0.2um 0 0 0 c metal3
-    box [u 0.2] [u [expr {$height - 1.4}]] [u 1.4] [u [expr {$height - 0.2}]]
-    label vdd FreeSans 0.2um 0 0 0 c metal3
+    paint::strips $width $height
 
     units {*}$callerunits
     paint::finish $width $height

@@ -283,13 +283,7 @@ proc draw_angmod_dither {} {
     rect nwell [expr {$left - 0.1}] [expr {$ytop - $widest_p - 1.7}] [expr {$right + 0.1}] [expr {$ytop + 0.2}]
 
     #---------------------------------------------------------------- supplies
-    rect metal3 0 0 $width 1.6
-    rect metal3 0 [expr {$height - 1.6}] $width $height
-    paint::flush
-    box [u 0.2] [u 0.2] [u 1.4] [u 1.4]
-    label vss FreeSans 0.2um 0 0 0 c metal3
-    box [u 0.2] [u [expr {$height - 1.4}]] [u 1.4] [u [expr {$height - 0.2}]]
-    label vdd FreeSans 0.2um 0 0 0 c metal3
+    paint::strips $width $height
 
     units {*}$callerunits
     paint::finish $width $height

@@ -157,7 +157,7 @@ proc paint::port {net layer x y} {
 
 # Helpers of the blocks drawn as rows of devices over a routing channel
 namespace eval paint {
-    namespace export via1 via2 mcon mos centre half sd point track pack
+    namespace export via1 via2 mcon mos centre half sd point track pack strips
 }
 
 proc paint::via1 {x y} {
@@ -240,4 +240,16 @@ proc paint::pack {pointsvar rowvar} {
         set row($net) $index
     }
     return [llength $ends]
+}
+
+# Supply strips along the full width, vss at the bottom and vdd at the top,
+# labelled at their left ends, after the collected vias are painted
+proc paint::strips {width height} {
+    rect metal3 0 0 $width 1.6
+    rect metal3 0 [expr {$height - 1.6}] $width $height
+    paint::flush
+    box [u 0.2] [u 0.2] [u 1.4] [u 1.4]
+    label vss FreeSans 0.2um 0 0 0 c metal3
+    box [u 0.2] [u [expr {$height - 1.4}]] [u 1.4] [u [expr {$height - 0.2}]]
+    label vdd FreeSans 0.2um 0 0 0 c metal3
 }

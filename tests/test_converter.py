@@ -55,3 +55,15 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
     environ["SIGNOFF_NETLIST"] = str(tmp_path / "absent.spice")
     with pytest.raises(RunError):
         modulator_deck(environ, 0.5, 64)
+
+
+@pytest.mark.parametrize("environ", [{}, {"SIGNOFF_DIR": "run"},
+                                     {"SIGNOFF_DIR": "run", "SIGNOFF_XIN": "half"}])
+def test_missing_or_garbled_bench_inputs_fail(environ):
+    with pytest.raises(RunError):
+        transistor_run.bench_inputs(environ)
+
+
+def test_bench_inputs_are_read():
+    folder, xin = transistor_run.bench_inputs({"SIGNOFF_DIR": "run", "SIGNOFF_XIN": "-0.5"})
+    assert str(folder) == "run" and xin == -0.5

@@ -11,11 +11,10 @@ block benches of the same corner. Exits non-zero when any step fails.
 import os
 import sys
 import time
-from pathlib import Path
 
 from angmod import model_bench, sndr
 from angmod.mean import SampleError, corrected_mean
-from angmod.transistor_run import CAP_RATIO, FULL_SCALE_V, RunError, run_modulator
+from angmod.transistor_run import CAP_RATIO, FULL_SCALE_V, RunError, bench_inputs, run_modulator
 
 SETTLE = 32
 COUNT  = 64
@@ -37,10 +36,9 @@ def model_mean(environ, xin, folder):
 def main():
     environ = dict(os.environ)
     try:
-        folder = Path(environ["SIGNOFF_DIR"])
-        xin = float(environ["SIGNOFF_XIN"])
-    except (KeyError, ValueError) as error:
-        print(f"ERROR environment lacks a usable {error}")
+        folder, xin = bench_inputs(environ)
+    except RunError as error:
+        print(f"ERROR {error}")
         return 1
     started = time.monotonic()
     try:

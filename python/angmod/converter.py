@@ -14,9 +14,8 @@ import os
 import subprocess
 import sys
 import time
-from pathlib import Path
 
-from angmod.transistor_run import ROOT, RunError, printed_figure, run_modulator_power
+from angmod.transistor_run import ROOT, RunError, bench_inputs, printed_figure, run_modulator_power
 
 SETTLE = 32
 COUNT  = 64
@@ -38,10 +37,9 @@ def decimator_power(folder):
 def main():
     environ = dict(os.environ)
     try:
-        folder = Path(environ["SIGNOFF_DIR"])
-        xin = float(environ["SIGNOFF_XIN"])
-    except (KeyError, ValueError) as error:
-        print(f"ERROR environment lacks a usable {error}")
+        folder, xin = bench_inputs(environ)
+    except RunError as error:
+        print(f"ERROR {error}")
         return 1
     started = time.monotonic()
     try:

@@ -26,6 +26,14 @@ class RunError(RuntimeError):
     """Raised when a simulation does not give its record."""
 
 
+def bench_inputs(environ):
+    """Run folder and DC input (FS) that the sign-off tool sets for a command."""
+    try:
+        return Path(environ["SIGNOFF_DIR"]), float(environ["SIGNOFF_XIN"])
+    except (KeyError, ValueError) as error:
+        raise RunError(f"environment lacks a usable {error}") from error
+
+
 def environment_path(environ, name):
     value = environ.get(name, "")
     if not value or not Path(value).is_file():
