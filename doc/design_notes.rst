@@ -1121,7 +1121,11 @@ nodes, and each bottom plate couples 1.55 fF to its own summing node and
 
 The settling bench reads the step over its second phase 1, which has no
 dither edge, from just before p1 rises to 40 ns before a normal phase 1
-ends. The table below gives it before and after the repair (with the CMFB
+ends. A first reading over the first phase 1, up to 2 ns before the dither
+edge, gave 4.6 mV at ss_cold against 1.0 to 1.8 mV elsewhere. At ss_cold
+the dither edge came 40 ns after p1, while the common mode was still
+recovering from the refresh, so that reading held a transient and not the
+held state. The table below gives it before and after the repair (with the CMFB
 change of section 9.2 in the second column), on the extracted integrator.
 
 .. list-table::
@@ -1181,8 +1185,13 @@ startup_mismatch (10 samples at ss_cold). A single run at ss_cold settles in
 
 The loop bench checked only the output common mode of each operating point.
 It now also fails when the differential output is more than 1 mV off its
-target, and a post script (``python/angmod/op_check.py``) fails the run when
-ngspice's log shows source stepping or a transient operating point. Gmin
+target. Held to the DC paths' level alone, that check failed 8 of 10
+mismatch samples at tt and at ss_cold, with the outputs 1.3 to 6.0 mV off,
+which is the sample's own OTA offset. The target is therefore the DC paths'
+level plus the offset read at the first operating point, and that offset
+must itself be within 1 mV of zero when mismatch is off. A post script
+(``python/angmod/op_check.py``) fails the run when ngspice's log shows
+source stepping or a transient operating point. Gmin
 stepping is accepted, because it ends on the full circuit at ngspice's own
 tolerance. At ff_hot and 1.62 V the bench converges by true gmin stepping
 with 3e-12 V of differential output.
@@ -1219,6 +1228,13 @@ no metal joined to vss. The two rows of the input quad's rings no longer
 touched and met only through the substrate. An li1 strap at each outer edge
 now joins them, and the LEF gives each pin as its label's square, with the
 rest as obstruction.
+
+The run.sp and cells.spice of the settling and modulator benches in the CI
+run that the README names were read. The decks' includes of the
+integrator's and modulator's schematics are dropped, and cells.spice holds
+angmod_clockgen, angmod_integrator, angmod_comparator and angmod_dither as
+netlists extracted by Magic, with the kit's flip-flop as its schematic. In
+modulator_drawn it holds the whole extracted angmod_modulator.
 
 9.7 Power of the drawn top
 --------------------------
