@@ -435,7 +435,7 @@ first valid word is a full window of settled bits.
 =============================
 
 Each curve below was drawn by ``make plots`` (python/angmod/plots.py) from
-the run folders of the CI run of commit f19e428.
+the run folders of the CI run of commit b116440.
 
 .. figure:: angmod_sndr.png
 
@@ -570,7 +570,7 @@ the drawing taught (sections 2.4, 2.5, 6.7 to 6.9 and 9).
 
 Every figure above comes from ``signoff run`` on the six configurations in
 signoff/, whose last lines read SIGNOFF PASS for each in the CI run of commit
-f19e428 (1896 s of wall time on 8 cores). Six planted faults (the clock
+b116440 (1907 s of wall time on 8 cores). Six planted faults (the clock
 generator's ramp, the integrator layout's shared column, the dither
 counter's feedback, the decimator's early valid, the comparator layout's
 crossed latch and the top's p2 bus track) are each caught by the row or the

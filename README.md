@@ -32,8 +32,8 @@ drawn blocks.
 The table below gives every row of the specification and the project's own
 rows, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every
-figure comes from the CI run of commit f19e428 on 2026-12-24 (`bash .ci/run`
-in a fresh clone with an empty HOME, 1896 s of wall time on 8 cores). Its
+figure comes from the CI run of commit b116440 on 2026-12-24 (`bash .ci/run`
+in a fresh clone with an empty HOME, 1907 s of wall time on 8 cores). Its
 last lines were `SIGNOFF PASS` for each of the six configurations:
 `angmod.toml` (41 of 41 spec items, 3 of 3 faults caught), and
 `angmod_integrator.toml`, `angmod_comparator.toml`, `angmod_clockgen.toml`,
