@@ -100,11 +100,12 @@ pending:
 	@cat signoff/pending
 
 # Sign-off runs even when pytest fails, and the pending list is printed either way.
+# The layout comes first, because a test reads the top's LEF.
 test:
 	@mkdir -p build
 	@status=0; \
-	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory layout || status=1; \
+	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -288,8 +288,20 @@ proc top::export {net layer} {
 }
 
 # The LEF goes with the GDS
+# Magic obstructs a layer only as far as its own shapes reach, and met5 has
+# none, so every routing layer is painted as obstruction over the whole
+# outline after the GDS is written. A strap or fill shape over the summing
+# nodes and Ci plates, which float in phase 1, would add charge that the
+# loop does not shape.
 proc top::write {} {
     load angmod_modulator
+    select top cell
+    snap internal
+    box values {*}[property FIXED_BBOX]
+    foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5} {
+        tech unlock $layer
+        paint $layer
+    }
     lef write angmod_modulator.lef -hide -pinonly
 }
 
