@@ -190,13 +190,20 @@ proc draw_angmod_modulator {} {
     rect via2 154.06 40.46 154.34 40.74
 
     #------------------------------------------------------------ references to the dither
-    # refp drops 1.5 um out from the dither's edge, clear of its plates.
-    foreach {net yint ydither xstrap xdrop} [list \
-        refp 47.93 [expr {$dither_y + 15.35}] -10.0 [expr {$dither_x - 1.5}] \
-        refn 32.07 [expr {$dither_y + 2.1}]  -11.0 [expr {$dither_x - 0.5}]] {
+    # Both references run below the clock generator's lower edge, refp just
+    # under it and refn further down, so that neither crosses the phase-2
+    # chain that switches as p2 opens with a bottom plate on a reference.
+    # refp rises to its pin 1.5 um out from the dither's edge, clear of its
+    # plates.
+    foreach {net yint ydither yrun xstrap xdrop} [list \
+        refp 47.93 [expr {$dither_y + 15.35}] [expr {$clockgen_y - 0.7}] -10.0 \
+            [expr {$dither_x - 1.5}] \
+        refn 32.07 [expr {$dither_y + 2.1}] [expr {$dither_y + 2.1}] -11.0 \
+            [expr {$dither_x - 0.5}]] {
         paint::stack $xstrap $yint 2 4
-        top::m4v $xstrap [expr {$ydither - 0.2}] [expr {$yint + 0.35}]
-        top::m4h $ydither [expr {$xstrap - 0.2}] [expr {$xdrop + 0.2}]
+        top::m4v $xstrap [expr {$yrun - 0.2}] [expr {$yint + 0.35}]
+        top::m4h $yrun [expr {$xstrap - 0.2}] [expr {$xdrop + 0.2}]
+        top::m4v $xdrop [expr {min($yrun, $ydither) - 0.2}] [expr {max($yrun, $ydither) + 0.2}]
         paint::stack $xdrop $ydither 2 4
         rect metal2 [expr {$xdrop - 0.2}] [expr {$ydither - 0.15}] [expr {$dither_x + 0.4}] \
             [expr {$ydither + 0.15}]
