@@ -3,7 +3,7 @@ angmod dither on its own
 * dither_alone.sp    Dither state step and line delay
 *-------------------------------------------------------------------------------
 * The summing nodes are held at vcm, as the OTA holds them in phase 1, and
-* the charge of each line edge is read in their sources. Ci is six units of
+* the charge of each line edge is read in their sources. Ci is eight units of
 * the integrator's array at the same corner, so the step follows the
 * capacitor corner as it does in the loop.
 
@@ -67,6 +67,8 @@ XCI3  citop cibottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCI4  citop cibottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCI5  citop cibottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCI6  citop cibottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCI7  citop cibottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCI8  citop cibottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 *------------------------------------------------------------- Analysis
 

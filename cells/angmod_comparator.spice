@@ -20,6 +20,19 @@ XM1B dp inp tail vss sky130_fd_pr__nfet_01v8   W=2 L=0.5 ad=0.58 as=0.58 pd=4.58
 XM2A dn inn tail vss sky130_fd_pr__nfet_01v8   W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 2 um2 a side, less kickback
 XM2B dn inn tail vss sky130_fd_pr__nfet_01v8   W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ 2 um2 a side, less kickback
 
+* Kickback cancellation
+* Each input also drives the gate of a device equal to one of its halves,
+* with source and drain on clk. In reset its channel holds the charge that
+* the input device draws once the tail falls, and it hands that charge back
+* to the same input as clk rises, so the decision sees little of the state
+* taken away. With the input pair alone the integrator's output lost about
+* 6 % of the state around the decision; the drawn devices are the quad's end
+* devices, in the places of its dummies.
+XM23A clk inp clk vss sky130_fd_pr__nfet_01v8  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ equal to XM1A
+XM23B clk inp clk vss sky130_fd_pr__nfet_01v8  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ equal to XM1B
+XM24A clk inn clk vss sky130_fd_pr__nfet_01v8  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ equal to XM2A
+XM24B clk inn clk vss sky130_fd_pr__nfet_01v8  W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ equal to XM2B
+
 * Cross-coupled pair
 XM3  outp outn dp vss sky130_fd_pr__nfet_01v8  W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ light gate load on outn, sets the energy
 XM4  outn outp dn vss sky130_fd_pr__nfet_01v8  W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ light gate load on outp, sets the energy

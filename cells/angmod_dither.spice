@@ -3,7 +3,7 @@
 *-------------------------------------------------------------------------------
 * A Johnson counter of latches on the two clock phases divides the clock by
 * 4 and drives a small capacitor onto each summing node in antiphase, which
-* steps the integrator state by about 0.09 of a full step each way. The
+* steps the integrator state by about 0.10 of a full step each way. The
 * counter moves as p1 rises, and a slow inverter delays the line by tens of
 * nanoseconds, so every dither edge lands after the comparator has decided
 * and after p2 has opened, while the summing node holds only Ci.
@@ -52,11 +52,15 @@ XMLNP   shiftn    linep     refp      vdd sky130_fd_pr__pfet_01v8  W=0.42 L=0.15
 
 *------------------------------------------------------------ dither capacitors
 
-* One MIM plate a side, so Cd tracks Ci over the capacitor corners, at the
-* generator's smallest size (2 um square, 9.5 fF). The state steps by about
-* 0.09 of a full step each way, and the output stays within ±0.63 V at
-* 0.9 FS.
-XCDP    sum_p     shiftp    sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCDN    sum_n     shiftn    sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* One MIM plate a side, so Cd tracks Ci over the capacitor corners. A
+* 2.09 um square (about 10.3 fF with its edge) moves the state by about 0.10
+* of a full step (Cs/Ci times Vref) each way. On the loop model the worst
+* near-zero word is erratic in the dither's size near ±1/2 FS: from 0.10 to
+* 0.13 of a step it mostly reads 0.83 to 0.87 LSB, with single sizes at
+* 0.94 to 0.95 LSB at ss_cold. The plates sit where sizes 3% either side met
+* 0.9 LSB at every corner. The state stays within 0.57 V with the
+* comparator's offset at 30 mV either way.
+XCDP    sum_p     shiftp    sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
+XCDN    sum_n     shiftn    sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09
 
 .ends angmod_dither

@@ -1264,3 +1264,234 @@ kickback is shared with the load on outp and outn, and the extracted
 integrator and comparator give those nets about 70 fF of wiring, which the
 schematics lack. The row is met on the extracted netlists, 0.919 at worst
 with the final comparator.
+
+10. Margin and a closed macro
+=============================
+
+The runs named in this section are single-bench runs (``signoff sim
+signoff/angmod.toml BENCH --corner C --samples 0``) on the extracted blocks
+of the commit that carries the change, unless a line names another run. The
+figures of record are those of the CI run that the README names.
+
+10.1 Open layers over the top
+-----------------------------
+
+Magic's ``lef write -hide`` obstructs each layer only as far as that layer's
+own shapes reach. The top has no met5 shapes, so its first LEF left met5 open
+over the whole block, and met4 open below y = -35.75 and right of
+x = 193.9. The top's script now paints obsm1 to obsm5 over the whole outline
+before it writes the LEF (the obstruction layers are locked in the kit's
+tech file and are unlocked for this), and ``tests/test_lef.py`` reads the
+written LEF and fails where any of met1 to met5 leaves part of the outline
+open.
+
+10.2 refp over the clock generator
+----------------------------------
+
+refp ran on metal4 for 110 um straight over the clock generator's phase-2
+chain. It now runs below the generator beside refn. In ``signoff extract``
+of the top, refp's coupling to the generator's own nets fell from 1.845 fF
+to 0.250 fF, and refn's from 0.170 fF to 0.014 fF; the README's table of
+drawn blocks gives the coupling to each phase line.
+
+10.3 State range with the comparator's offset
+---------------------------------------------
+
+The near-zero testbench read the state with the corner's comparator only.
+It now runs the coarse sweep twice more with the model's comparator offset
+at +30 mV and at -30 mV and reports the largest comparator input of the
+three. With Cs/Ci = 1/3 the state peaked at 0.63 V with a nominal
+comparator, so a part at the three-sigma offset would pass the 0.63 V to
+which the loop bench reads the OTA's gain. Ci is now 8 units with Cs kept
+at 2 (Cs/Ci = 1/4), drawn as a common centroid of 4 rows of 5 inside a ring
+of dummy units, and the array, the OTA and the CMFB moved 9 um right; the
+top grew by the same 9 um.
+
+The near-zero sweep itself also steps by 2.5e-4 FS within 0.01 FS of 0,
+±1/4, ±1/3 and ±1/2 FS, where first-order loops idle: 599 inputs of 48
+words, and 8 words an input for each offset pass. It takes about 280 s of
+one core, so the bench's limit on it is now 2400 s.
+
+10.4 Dither at the new ratio
+----------------------------
+
+With the ratio at 1/4 the dither was chosen on the model, in the near-zero
+testbench (``vvp`` with ``+params``, seed 1). r is the dither's amplitude
+over a full step, (Cs/Ci)·Vref = 0.225 V. The first attempts took the
+ss_cold and ff_hot block parameters of the CI run of b116440 with cap_ratio
+set to 0.25, and pointed to 0.12 to 0.13 of a step (2.3 um plates):
+
+.. list-table::
+   :header-rows: 1
+
+   * - r
+     - ss_cold
+     - ff_hot
+     - typical file
+   * - 0.10
+     - 0.872 LSB
+     - 0.872 LSB
+     - –
+   * - 0.12
+     - 0.856 LSB
+     - 0.856 LSB
+     - 0.825 LSB
+   * - 0.13
+     - 0.856 LSB
+     - 0.856 LSB
+     - –
+   * - 0.14
+     - 0.938 LSB
+     - –
+     - 0.875 LSB
+
+The model bench on the new blocks with 2.3 um plates then read 0.938 LSB at
+ss_cold (+0.5 FS, r = 0.125), 0.872 at tt and 0.872 at ff_hot, over the
+0.9 LSB target. The same testbench with that corner's block parameters and
+r set by hand gave the attempts below. Without the model's noise the
+ss_cold figure was still 0.859 LSB, and without its slew limit or its kick
+0.841 and 0.872, so the worst word is the slow wander of the state near the
+inputs where a first-order loop idles, which the triangular window weighs
+by about 1/256, and not the OTA's settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Dither
+     - ss_cold
+     - tt
+     - ff_hot
+   * - period 4, r = 0.10
+     - 0.872 LSB
+     - 0.856 LSB
+     - 0.856 LSB
+   * - period 4, r = 0.11
+     - 0.828 LSB
+     - 0.872 LSB
+     - 0.856 LSB
+   * - period 4, 2.3 um plates (r = 0.12 to 0.125)
+     - 0.938 LSB
+     - 0.872 LSB
+     - 0.872 LSB
+   * - period 4, r = 0.14
+     - 0.969 LSB
+     - –
+     - –
+   * - period 8, r = 0.10
+     - 0.825 LSB
+     - –
+     - –
+   * - period 8, 2.3 um plates
+     - 0.872 LSB
+     - 0.841 LSB
+     - 0.794 LSB
+   * - period 8, r = 0.15
+     - 0.809 LSB
+     - –
+     - –
+
+The worst word is erratic in the dither's size. Both periods read 0.77 to
+0.87 LSB at most sizes and corners, with single sizes reaching 0.91 to
+0.97 LSB (period 8 at tt, 0.953 LSB at r = 0.105). Plates of 2.15 um then
+gave r = 0.107, 0.111 and 0.102 at tt, ss_cold and ff_hot, and the model
+bench read 0.856, 0.953 (at -0.5 FS) and 0.825 LSB. The same corners'
+parameters with the dither scaled by hand gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scale of the 2.15 um dither
+     - ss_cold
+     - tt
+     - ff_hot
+   * - 0.92
+     - 0.872 LSB
+     - 0.825 LSB
+     - 0.872 LSB
+   * - 0.95
+     - 0.872 LSB
+     - 0.825 LSB
+     - 0.841 LSB
+   * - 0.98
+     - 0.872 LSB
+     - 0.859 LSB
+     - 0.856 LSB
+   * - 1.00 (model bench)
+     - 0.953 LSB
+     - 0.856 LSB
+     - 0.825 LSB
+   * - 1.04
+     - 0.872 LSB
+     - 0.872 LSB
+     - 0.872 LSB
+   * - 1.07
+     - 0.856 LSB
+     - 0.841 LSB
+     - 0.872 LSB
+
+The period stays at 4, because a period of 8 reads no better and its two
+more counter stages would cost about 0.07 uW against the converter's
+0.02 uW of room, and the plates are 2.09 um squares, the middle of the
+scales from 0.92 to 0.98 at which every corner met 0.9 LSB. With them the
+model bench reads 0.856, 0.825 and 0.856 LSB at tt, ss_cold and ff_hot
+(r = 0.101, 0.106 and 0.097). A dither that
+no input's idle pattern shares, such as a pseudo-random one, is the way to
+margin on this row that does not depend on one size. On the extracted dither
+with 8 units of Ci at tt the step is 47.1 mV (56.4 mV with 2.3 um plates and
+50.0 mV with 2.15 um), and the edge comes 42.5 ns after p1 rises. The
+dither's window is re-derived in its configuration: at least 0.07 of a
+full step (33 mV of step) and at most what the state range leaves (113 mV).
+
+10.5 Held state at the crossings
+--------------------------------
+
+hold_step read 1.87 mV at ff_hot with Ci of 6 units. Each bottom-plate
+track still crossed the summing-node trunks on metal2 over metal1, and each
+summing-node pin track crossed the bottom-plate trunks. The new array puts
+the bottom-plate trunks outside the summing-node trunks with ground trunks
+on both sides, and at each crossing the crossed trunks drop to li1 under a
+grounded metal1 band. The settling bench then read 0.022 mV at tt, 0.28 mV
+at ff_hot and 1.18 mV at ss_cold. The tt figure is so far under the row's
+limit that the sign-off tool took it for a figure without its unit prefix,
+so the settling bench lists hold_step_mv in as_printed.
+
+10.6 Kickback at the decision
+-----------------------------
+
+With Ci of 8 units the state at the settling bench's step is a quarter
+smaller, and the comparator's kickback took a larger share of it: 0.930 at
+tt against the 0.95 target. The kickback is the channel charge that the
+input pair draws from outp and outn as the tail falls, which depends on each
+input's gate voltage. Four forms were tried in the settling bench with the
+comparator on its schematic and the other blocks extracted (so the figures
+read a little higher than on the drawn comparator):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - tt
+     - ff_hot
+   * - input pair alone
+     - 0.938
+     - 0.934
+   * - a device on each input with drain and source on the other side's
+       drain
+     - 0.973
+     - –
+   * - the same with its source left open
+     - 0.959
+     - –
+   * - one device a side, gate on the input, drain and source on clk
+     - 0.961
+     - 0.958
+   * - two such devices a side, equal to the input halves
+     - 0.984
+     - 0.978
+
+The two devices a side hand the channel charge back to their own input as
+clk rises, and they take the places of the input quad's four end dummies,
+so the quad keeps its neighbours. On the drawn comparator the settling bench
+reads 0.977 at tt, 0.972 at ff_hot and 0.981 at ss_cold. They add about
+35 fF of gate and junction to p1; the comparator's energy, drawn from vdd,
+read 278.8 fJ at ff_hot over 30 samples against 276 fJ before.

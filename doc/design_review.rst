@@ -350,3 +350,63 @@ table unless the entry says otherwise.
      - The bench of the whole extracted top prints its power, and the
        converter's figure is that at tt plus the decimator's.
      - modulator_drawn at tt; the README's converter power
+
+5. Review of the drawn modulator
+================================
+
+The drawn modulator was read as at a tape-out review: its cells, layout
+scripts, written LEF, benches and decimator. The plan for margin was then
+read against the landed cells. The table below lists the findings that this
+work covers. Every run named here is the CI run given in the README's results
+table unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The top's LEF obstructed met1 to met4 only as far as each layer's own
+       shapes reached, and met5 not at all, so a chip's straps, word bus or
+       fill could cross the summing nodes and the Ci top plates, which float
+       in phase 1.
+     - high
+     - The top's script paints an obstruction of every routing layer, met1
+       to met5, over the whole outline before it writes the LEF; the README
+       says that the integrator and comparator take no metal fill.
+     - tests/test_lef.py, which reads the written LEF and fails where any of
+       met1 to met5 is open over the outline; signoff's lef check
+   * - D2
+     - refp ran on metal4 for 110 um straight over the clock generator,
+       whose phase-2 chain switches under it as p2 opens with a bottom
+       plate on refp.
+     - medium
+     - refp runs on metal4 below the clock generator, beside refn, and
+       reaches the dither from there.
+     - the extracted coupling from refp and refn to each phase line, in the
+       README's table of drawn blocks (signoff extract of the top)
+   * - D3
+     - The state range moves with the comparator's offset, and the model
+       took one nominal comparator; a part at the three-sigma offset of
+       30 mV would peak past the 0.63 V to which the OTA's gain is read.
+     - medium
+     - The near-zero testbench reads the state again with the model's
+       comparator offset at +30 mV and at -30 mV and reports the largest;
+       Cs/Ci falls to 1/4 (see M2), so the peak is within 0.57 V.
+     - rows state_range (at most 0.57 V) and near_zero_words (at most
+       0.9 LSB), model bench at every corner
+   * - M2
+     - Ci of 7 units with a dither of 0.10 to 0.14 of a full step peaks at
+       0.570 to 0.591 V with a 30 mV offset, over the 0.57 V target.
+     - high
+     - Ci of 8 units with Cs kept at 2 (Cs/Ci = 1/4), drawn as a common
+       centroid of 4 rows of 5 inside a ring of dummies; the dither plates
+       grow from 2 to 2.3 um (about 0.12 of a full step); the dither's
+       window re-derived from the new ratio in its configuration.
+     - rows state_range and near_zero_words at every corner;
+       dither_alone_step and dither_alone_step_max; settling, start-up and
+       the loop bench at every corner and under mismatch

@@ -45,8 +45,10 @@ Each clock applies the steps below, with r = Cs/Ci and A the DC gain.
 7. Clamp: the output is held within ±swing_v.
 
 The kick is kick_ratio of the bottom-plate step in the wrong direction
-(0.41 by default, from the capacitor budget), so the largest step starts
-from about 1.3 V of error and slews first.
+(0.43 by default: the capacitor budget gives 0.366 of the step with Ci of
+6 units and 0.381 with 8, and the default for 6 units, 0.41, is scaled by
+their ratio), so the largest step starts
+from about 1.2 V of error and slews first.
 
 2. Parameters
 =============
@@ -64,7 +66,7 @@ without a file.
 Name           Default     Meaning
 =============  ==========  ====================================================
 vref_v         0.9         differential reference (V)
-cap_ratio      1/3         Cs/Ci
+cap_ratio      1/4         Cs/Ci
 dc_gain_db     0 (ideal)   least OTA DC gain over the swing, integrating
 slew_v_per_s   0 (ideal)   differential output slew rate in phase 2
 tau_s          0 (ideal)   linear settling time constant in phase 2
@@ -78,7 +80,7 @@ offset_v       0           comparator offset (V)
 hysteresis_v   0           comparator hysteresis (V)
 dither_period  0 (off)     dither period in clocks, even
 dither_step_v  0           state-referred dither amplitude δ (V)
-kick_ratio     0.41        kick at the start of phase 2, of the bottom-plate
+kick_ratio     0.43        kick at the start of phase 2, of the bottom-plate
                            step
 =============  ==========  ====================================================
 

@@ -77,13 +77,14 @@ proc comparator::tie {x xvia y} {
     stack $xvia $y h
 }
 
-# Dummy: drain, source and gate tied in metal1, source strapped to the ring
-proc comparator::dummy {kind w l x y} {
+# Kickback canceller at the end of a quad row: source and drain tied in
+# metal1 and lifted to the clk column at the centre, gate contact joined in
+# metal1 to the free gate contact of the input half beside it
+proc comparator::canceller {kind w l x y xinput gy} {
     set sd [sd $l]
     paint::hwire metal1 $y [expr {$x - $sd}] [expr {$x + $sd}] 0.2
-    set reach [expr {[gate $kind $w] + 0.1}]
-    paint::vwire metal1 $x [expr {$y - $reach}] [expr {$y + $reach}] 0.2
-    bridge $x $y $l -1
+    stack $x $y
+    paint::hwire metal1 $gy $x $xinput 0.23
 }
 
 #------------------------------------------------------------- Cell
@@ -129,18 +130,27 @@ proc draw_angmod_comparator {} {
 
     #--------------------------------------------------------- Input quad
     # Cross-quad of halves, XM1A/XM1B on inp and XM2A/XM2B on inn, with a
-    # dummy at each end of both rows. Tail on the inner columns.
+    # kickback canceller at each end of both rows, on the input of the half
+    # beside it, in the places that dummies held. Tail on the inner columns.
+    # Each canceller's source and drain reach clk on a metal3 column of its
+    # own, and its gate joins the free outer gate contact of its neighbour.
     set pitch 1.93
     set wpair 2
+    set gy [comparator::gate nfet $wpair]
     foreach {name x y} [list \
-        DQ1  [expr {$axis - 1.5 * $pitch}] $yt  XM1A [expr {$axis - 0.5 * $pitch}] $yt \
-        XM2A [expr {$axis + 0.5 * $pitch}] $yt  DQ2  [expr {$axis + 1.5 * $pitch}] $yt \
-        DQ3  [expr {$axis - 1.5 * $pitch}] $yb  XM2B [expr {$axis - 0.5 * $pitch}] $yb \
-        XM1B [expr {$axis + 0.5 * $pitch}] $yb  DQ4  [expr {$axis + 1.5 * $pitch}] $yb] {
+        XM23A [expr {$axis - 1.5 * $pitch}] $yt  XM1A [expr {$axis - 0.5 * $pitch}] $yt \
+        XM2A  [expr {$axis + 0.5 * $pitch}] $yt  XM24A [expr {$axis + 1.5 * $pitch}] $yt \
+        XM24B [expr {$axis - 1.5 * $pitch}] $yb  XM2B [expr {$axis - 0.5 * $pitch}] $yb \
+        XM1B  [expr {$axis + 0.5 * $pitch}] $yb  XM23B [expr {$axis + 1.5 * $pitch}] $yb] {
         comparator::mos $name nfet_01v8 $wpair 0.5 $x $y
-        if {[string match DQ* $name]} {
-            comparator::dummy nfet_01v8 $wpair 0.5 $x $y
-        }
+    }
+    foreach {x y ygate} [list \
+        [expr {$axis - 1.5 * $pitch}] $yt [expr {$yt + $gy}] \
+        [expr {$axis + 1.5 * $pitch}] $yt [expr {$yt + $gy}] \
+        [expr {$axis - 1.5 * $pitch}] $yb [expr {$yb - $gy}] \
+        [expr {$axis + 1.5 * $pitch}] $yb [expr {$yb - $gy}]] {
+        set xinput [expr {$x < $axis ? $axis - 0.5 * $pitch : $axis + 0.5 * $pitch}]
+        comparator::canceller nfet_01v8 $wpair 0.5 $x $y $xinput $ygate
     }
 
     # tail
@@ -172,7 +182,6 @@ proc draw_angmod_comparator {} {
     # gates
     # Both nets cross between the rows in the same Z, inp in metal1 and inn
     # in metal2, so they see the same wire apart from the layer.
-    set gy [comparator::gate nfet $wpair]
     set y1 [expr {$yt - $gy}]
     set y2 [expr {$yb + $gy}]
     set xl [expr {$axis - 0.5 * $pitch}]
@@ -227,10 +236,15 @@ proc draw_angmod_comparator {} {
     comparator::m2 [expr {$yn + 0.2}] [expr {$axis - 0.57}] [expr {$axis + 0.57}]
     comparator::via2 $axis [expr {$yn + 0.2}]
 
-    # clk up the axis from the bottom pin
+    # clk up the axis from the bottom pin, and out to the cancellers' columns
     set yclk [expr {$yn - 0.775}]
-    comparator::m2 $yclk [expr {$axis - 0.79}] [expr {$axis + 0.79}]
+    set xcancel [expr {1.5 * $pitch}]
+    comparator::m2 $yclk [expr {$axis - $xcancel}] [expr {$axis + $xcancel}]
     comparator::via2 $axis $yclk
+    foreach side {-1 1} {
+        comparator::via2 [expr {$axis + $side * $xcancel}] $yclk
+        comparator::m3 [expr {$axis + $side * $xcancel}] $yclk $yt
+    }
     comparator::m3 $axis 2.3 $yclk
     comparator::via2 $axis 2.3
     paint::vwire metal2 $axis 0.15 2.3 0.3

@@ -47,6 +47,7 @@ proc draw_angmod_dither {} {
         first  {XMRN  0.42 16   vss ramp}      {XMRP  0.42 6    vdd ramp}      0
     }
     set plates {shiftn sum_n XCDN shiftp sum_p XCDP}
+    set plate  2.09
 
     #---------------------------------------------------------------- floorplan
     set gap      0.5
@@ -126,7 +127,7 @@ proc draw_angmod_dither {} {
     set channel [expr {$ybottom + $widest_n + 1.83}]
     set ytop    [expr {$channel + $pitch * $tracks + 0.6 + $widest_p + 1.48}]
     set yplate  [expr {$ytop + 2.4}]
-    set height  [expr {$yplate + 4.4}]
+    set height  [expr {$yplate + $plate + 2.4}]
 
     #---------------------------------------------------------------- devices
     set straps {}
@@ -266,9 +267,9 @@ proc draw_angmod_dither {} {
         set xt [lindex $rising [expr {[lsearch $rising $line] + 1}]]
         set xc [expr {$xt - 0.9}]
         box [u $xc] [u $yplate] [u $xc] [u $yplate]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 2 l 2
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $plate l $plate
         select cell $name
-        move to [u [expr {$xc - 1.93}]] [u [expr {$yplate - 1.2}]]
+        move to [u [expr {$xc + 0.07 - $plate}]] [u [expr {$yplate - 1.2}]]
         select clear
         dither::via2 $xt $yplate
         rect metal4 [expr {$xc - 1.3}] [expr {$yplate - 0.7}] [expr {$xc - 0.2}] $height

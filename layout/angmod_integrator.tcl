@@ -41,9 +41,9 @@ proc draw_angmod_integrator {} {
         set sw_y     [expr {$axis - 33.08}]
         set caps_x   40.2
         set caps_y   [expr {$axis - 24.65}]
-        set ota_x    99.86
+        set ota_x    108.86
         set ota_y    [expr {$axis - 30.0}]
-        set cm_x     154.86
+        set cm_x     163.86
         set cm_y     [expr {$axis - 8.8}]
     }
     upvar #0 integrator::axis axis
@@ -69,10 +69,12 @@ proc draw_angmod_integrator {} {
     #---------------------------------------------------------------- sampler to array
     set left  [expr {$sw_x + 33.4}]
     set right [expr {$caps_x + 0.5}]
+    # Each net turns up its own column, the top plate's leftmost, so that no
+    # two jogs cross and the bottom plate never meets the summing node.
     foreach {column sw_pin caps_pin} {
-        38.7 42.81 41.43
+        35.7 42.81 40.31
         37.2 41.61 37.575
-        35.7 39.21 33.74
+        38.7 39.21 32.06
     } {
         integrator::jog $left [expr {$sw_y + $sw_pin}] $column [expr {$caps_y + $caps_pin}] $right
         integrator::jog $left [expr {2 * $axis - $sw_y - $sw_pin}] $column \
@@ -80,9 +82,9 @@ proc draw_angmod_integrator {} {
     }
 
     #---------------------------------------------------------------- array to OTA
-    set left   [expr {$caps_x + 53.16}]
+    set left   [expr {$caps_x + 62.07}]
     set right  [expr {$ota_x + 0.8}]
-    set column 97.0
+    set column 106.0
     integrator::jog $left [expr {$caps_y + 38.675}] $column [expr {$ota_y + 40.0}] $right
     integrator::jog $left [expr {2 * $axis - $caps_y - 38.675}] $column \
         [expr {2 * $axis - $ota_y - 40.0}] $right
@@ -91,10 +93,10 @@ proc draw_angmod_integrator {} {
     # The summing nodes and the OTA inputs meet only in the level above, so
     # each gets a short stub into the gap, where that level joins them.
     foreach {net x1 x2 y} [list \
-        sum_p $left  95.0 [expr {$caps_y + 33.74}] \
-        sum_n $left  95.0 [expr {$caps_y + 15.56}] \
-        ota_p $right 98.7 [expr {$ota_y + 38.355}] \
-        ota_n $right 98.7 [expr {$ota_y + 21.645}]] {
+        sum_p $left  104.0 [expr {$caps_y + 32.06}] \
+        sum_n $left  104.0 [expr {$caps_y + 17.24}] \
+        ota_p $right 107.7 [expr {$ota_y + 38.355}] \
+        ota_n $right 107.7 [expr {$ota_y + 21.645}]] {
         integrator::hwire $y $x1 $x2
         paint::port $net metal2 $x2 $y
     }
@@ -105,15 +107,15 @@ proc draw_angmod_integrator {} {
     #---------------------------------------------------------------- OTA to CMFB
     set left  [expr {$ota_x + 48.2}]
     set right [expr {$cm_x + 0.5}]
-    integrator::jog $left [expr {$ota_y + 40.0}] 153.0 [expr {$cm_y + 12.8}] $right
-    integrator::jog $left [expr {$ota_y + 20.0}] 152.0 [expr {$cm_y + 4.8}]  $right
-    integrator::jog $left [expr {$ota_y + 15.0}] 151.0 [expr {$cm_y + 8.2}]  $right
+    integrator::jog $left [expr {$ota_y + 40.0}] 162.0 [expr {$cm_y + 12.8}] $right
+    integrator::jog $left [expr {$ota_y + 20.0}] 161.0 [expr {$cm_y + 4.8}]  $right
+    integrator::jog $left [expr {$ota_y + 15.0}] 160.0 [expr {$cm_y + 8.2}]  $right
     set cmfb_y [expr {$cm_y + 9.4}]
-    integrator::hwire $cmfb_y 154.0 $right
-    paint::port cmfb  metal2 154.0 $cmfb_y
-    paint::port ibias metal3 151.0 [expr {$ota_y + 20.0}]
-    paint::port outp  metal3 97.0 [expr {$axis + 12.0}]
-    paint::port outn  metal3 97.0 [expr {$axis - 12.0}]
+    integrator::hwire $cmfb_y 163.0 $right
+    paint::port cmfb  metal2 163.0 $cmfb_y
+    paint::port ibias metal3 160.0 [expr {$ota_y + 20.0}]
+    paint::port outp  metal3 106.0 [expr {$axis + 12.0}]
+    paint::port outn  metal3 106.0 [expr {$axis - 12.0}]
 
     #---------------------------------------------------------------- inputs
     foreach {net y} {inp 42.21 refp 41.01 refn 25.15 inn 23.95} {

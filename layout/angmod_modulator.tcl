@@ -61,12 +61,12 @@ proc draw_angmod_modulator {} {
     set row        -16.0
     set clockgen_x 0.0
     set dither_x   116.0
-    set compare_x  184.0
+    set compare_x  193.0
     set clockgen_y [expr {$row - 17.91}]
-    set dither_y   [expr {$row - 21.65}]
+    set dither_y   [expr {$row - 21.74}]
     set compare_y  [expr {$row - 28.0}]
     set left       -12.0
-    set right      206.0
+    set right      215.0
     set bottom     -52.0
     set top        75.0
 
@@ -145,8 +145,8 @@ proc draw_angmod_modulator {} {
     set compare_inp [expr {$compare_x + 7.635}]
     set compare_inn [expr {$compare_x + 9.565}]
     foreach {net xpin yturn xdrop ydrop} [list \
-        outp $compare_inp 59.8 153.0 47.0 \
-        outn $compare_inn 61.0 152.0 33.0] {
+        outp $compare_inp 59.8 162.0 47.0 \
+        outn $compare_inn 61.0 161.0 33.0] {
         set ylift [expr {$row + 0.65}]
         rect metal3 [expr {$xpin - 0.2}] [expr {$row - 0.3}] [expr {$xpin + 0.2}] [expr {$ylift + 0.35}]
         paint::stack $xpin $ylift 3 4
@@ -160,34 +160,34 @@ proc draw_angmod_modulator {} {
     #------------------------------------------------------------ summing nodes
     # Each summing-node stub meets its OTA input in metal2 across the gap
     # between the array and the OTA.
-    foreach {sum ysum yota} {sum_p 49.09 48.355 sum_n 30.91 31.645} {
-        rect metal2 94.85 [expr {min($ysum, $yota) - 0.15}] 95.15 [expr {max($ysum, $yota) + 0.15}]
-        rect metal2 94.85 [expr {$yota - 0.15}] 98.7 [expr {$yota + 0.15}]
+    foreach {sum ysum yota} {sum_p 47.41 48.355 sum_n 32.59 31.645} {
+        rect metal2 103.85 [expr {min($ysum, $yota) - 0.15}] 104.15 [expr {max($ysum, $yota) + 0.15}]
+        rect metal2 103.85 [expr {$yota - 0.15}] 107.7 [expr {$yota + 0.15}]
     }
 
     # The dither's plates reach the joins on metal4, with a grounded strip
     # between the two, which lands on the integrator's vss rail.
     foreach {net xpin yturn xup yup} [list \
-        sum_n [expr {$dither_x + 1.645}] -14.2 96.0 31.645 \
-        sum_p [expr {$dither_x + 7.145}] -13.0 97.8 48.355] {
+        sum_n [expr {$dither_x + 1.645}] -14.2 105.0 31.645 \
+        sum_p [expr {$dither_x + 7.145}] -13.0 106.8 48.355] {
         top::m4v $xpin $row [expr {$yturn + 0.2}]
         top::m4h $yturn [expr {$xup - 0.2}] [expr {$xpin + 0.2}]
         top::m4v $xup [expr {$yturn - 0.2}] $yup
         paint::stack $xup $yup 2 4
         label $net FreeSans 0.2um 0 0 0 c metal4
     }
-    rect metal4 96.75 -12.4 97.05 31.0
-    top::via3 96.9 4.0
+    rect metal4 105.75 -12.4 106.05 31.0
+    top::via3 105.9 4.0
 
     #------------------------------------------------------------ CMFB to OTA
     # cmc climbs on metal3 beside the OTA's edge and crosses to cmfb above the
     # ibias column's end.
-    paint::stack 148.9 28.5 2 3
-    rect metal3 148.7 28.5 149.1 40.8
-    top::m3 40.6 148.7 154.4
-    rect metal2 154.0 40.45 154.4 40.75
-    rect metal3 154.0 40.4 154.4 40.8
-    rect via2 154.06 40.46 154.34 40.74
+    paint::stack 157.9 28.5 2 3
+    rect metal3 157.7 28.5 158.1 40.8
+    top::m3 40.6 157.7 163.4
+    rect metal2 163.0 40.45 163.4 40.75
+    rect metal3 163.0 40.4 163.4 40.8
+    rect via2 163.06 40.46 163.34 40.74
 
     #------------------------------------------------------------ references to the dither
     # Both references run below the clock generator's lower edge, refp just
@@ -229,9 +229,9 @@ proc draw_angmod_modulator {} {
     rect metal3 180.0 $dither_y 182.3 $di_vss
     rect metal3 181.5 $compare_y 182.3 $di_vss
     rect metal3 181.5 $compare_y $compare_x $cp_vss
-    rect metal3 201.0 $compare_y 204.6 $cp_vss
-    rect metal3 203.0 $compare_y 204.6 4.8
-    rect metal3 189.0 3.2 204.6 4.8
+    rect metal3 210.0 $compare_y 213.6 $cp_vss
+    rect metal3 212.0 $compare_y 213.6 4.8
+    rect metal3 198.0 3.2 213.6 4.8
 
     #------------------------------------------------------------ ports
     foreach {net y} {inp 49.13 refp 47.93 vcm 40.0 refn 32.07 inn 30.87} {
@@ -246,9 +246,9 @@ proc draw_angmod_modulator {} {
     top::export clk metal2
 
     # ibias leaves the ibias column on metal4, between the OTA and the CMFB
-    paint::stack 151.0 25.6 3 4
-    top::m4v 151.0 25.6 $top
-    rect metal4 150.7 [expr {$top - 0.6}] 151.3 $top
+    paint::stack 160.0 25.6 3 4
+    top::m4v 160.0 25.6 $top
+    rect metal4 159.7 [expr {$top - 0.6}] 160.3 $top
     top::export ibias metal4
 
     rect metal2 [expr {$compare_d - 0.3}] $bottom [expr {$compare_d + 0.3}] [expr {$bottom + 0.6}]
@@ -256,8 +256,8 @@ proc draw_angmod_modulator {} {
     rect metal3 -8.6 73.8 -7.0 $top
     rect metal3 -8.6 [expr {$top - 1.6}] -7.0 $top
     top::export vdd metal3
-    rect metal3 203.0 $bottom 204.6 $compare_y
-    rect metal3 203.0 $bottom 204.6 [expr {$bottom + 1.6}]
+    rect metal3 212.0 $bottom 213.6 $compare_y
+    rect metal3 212.0 $bottom 213.6 [expr {$bottom + 1.6}]
     top::export vss metal3
 
     # db, which the benches probe

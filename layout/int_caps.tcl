@@ -7,6 +7,14 @@ namespace eval capcm {}
 
 #------------------------------------------------------------- Capacitor array
 
+# A metal1 trunk that passes under a grounded metal1 band drops to li1 for the
+# crossing, with an mcon at each end.
+proc capcm::dip {x ya yb} {
+    rect locali [expr {$x - 0.165}] [expr {$ya - 0.27}] [expr {$x + 0.165}] [expr {$yb + 0.27}]
+    paint::via mcon $x [expr {$ya - 0.185}] 0.17 0.17
+    paint::via mcon $x [expr {$yb + 0.185}] 0.17 0.17
+}
+
 proc draw_int_caps {} {
     paint::start int_caps
 
@@ -19,43 +27,61 @@ proc draw_int_caps {} {
     set pitchy     [expr {$unitheight + $gapy}]
     set x0         1.2
     set y0         1.4
-    set width      [expr {2 * $x0 + 5 * $pitchx + $unitwidth}]
-    set height     [expr {$y0 + 5 * $pitchy + $unitheight + 1.2}]
+    set columns    7
+    set rows       6
+    set width      [expr {2 * $x0 + ($columns - 1) * $pitchx + $unitwidth}]
+    set height     [expr {$y0 + ($rows - 1) * $pitchy + $unitheight + 1.2}]
 
-    # inner 4 x 4, listed from the top row down
+    # inner 4 x 5, listed from the top row down
+    # The lower half is the upper half mirrored with P and N swapped, and every
+    # group's centroid is the array's centre. Each Cs unit has a dummy or an
+    # opposite-side Ci on its right, where that unit's top-plate island runs.
     set plan {
-        {CiP CsP CsN CiN}
-        {CiP CiN CiP CiN}
-        {CiN CiP CiN CiP}
-        {CiN CsN CsP CiP}
+        {CsP CiN CiP CiN CsN}
+        {CiP CiP CiN CiP CiP}
+        {CiN CiN CiP CiN CiN}
+        {CsN CiP CiN CiP CsP}
     }
     set plates {CsP {topp botp} CsN {topn botn} CiP {sum_p outp} CiN {sum_n outn}}
 
-    # track offsets, top plates in the channels and bottom plates under the rows
-    set topslot    {sum_p 0.84 topp 0.28 topn -0.28 sum_n -0.84}
+    # Channel slots, counted away from the row that routes into the channel,
+    # for the nets of that row's own half and of the other half. Above and
+    # below the Cs rows the quiet top-plate tracks run next to the Cs plates.
+    # The inner channels hold the middle rows' summing nodes only, with a
+    # grounded strip along the facing Cs row.
+    set slots {
+        outer {top_own -0.84 top_other -0.28 sum_other 0.28 sum_own 0.84}
+        inner {sum_own -0.84 sum_other -0.28}
+    }
+    set guard {0.3 1.2}
     set bottomslot {outp 1.65 botp 0.55 botn -0.55 outn -1.65}
 
     # trunks under the dummy columns
-    set xright     [expr {$x0 + 5 * $pitchx}]
-    # Grounded trunks part the bottom-plate pair from the summing nodes. With
-    # botp beside sum_p and botn beside sum_n, phase 1's bottom-plate swing
-    # stepped the held state by about 10 mV.
-    set trunk      [list topp 7.3 sum_p 6.7 botp 5.5 botn 4.9 sum_n 3.7 topn 3.1 \
+    # The bottom-plate trunks lie outside the summing-node trunks, and ground
+    # trunks flank both pairs. Each bottom-plate track crosses the summing-node
+    # trunks over a grounded metal1 band, where those trunks drop to li1, and
+    # each summing-node pin track crosses the bottom-plate trunks the same way.
+    # Without the bands each crossing couples a bottom plate's phase-1 swing
+    # into a summing node.
+    set xright     [expr {$x0 + ($columns - 1) * $pitchx}]
+    set trunk      [list botp 2.2 botn 2.8 sum_p 4.0 sum_n 4.6 topp 5.8 topn 6.4 \
         outp [expr {$xright + 0.6}] outn [expr {$xright + 1.2}]]
-    set shields    {6.1 4.3}
+    set shields    {1.6 3.4 5.2}
+    set bands      {bot {3.4 5.2 {sum_p sum_n}} sum {1.6 3.4 {botp botn}}}
 
     # units
     set tracks [dict create]
     set count [dict create]
-    for {set row 0} {$row < 6} {incr row} {
-        for {set col 0} {$col < 6} {incr col} {
+    set guards {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $columns} {incr col} {
             set xl [expr {$x0 + $col * $pitchx}]
             set yl [expr {$y0 + $row * $pitchy}]
             set xc [expr {$xl + $unitwidth / 2.0}]
             set yc [expr {$yl + $unitheight / 2.0}]
-            set inner [expr {$row >= 1 && $row <= 4 && $col >= 1 && $col <= 4}]
+            set inner [expr {$row >= 1 && $row <= $rows - 2 && $col >= 1 && $col <= $columns - 2}]
             if {$inner} {
-                set group [lindex $plan [expr {4 - $row}] [expr {$col - 1}]]
+                set group [lindex $plan [expr {$rows - 2 - $row}] [expr {$col - 1}]]
                 dict incr count $group
                 set name X[string toupper $group][dict get $count $group]
             } else {
@@ -67,11 +93,11 @@ proc draw_int_caps {} {
                 # dummy plates tied, ring joined on metal3
                 rect metal4 [expr {$xc + 1.4}] [expr {$yc - 2.23}] \
                     [expr {$xc + 2.9}] [expr {$yc + 2.23}]
-                if {$col < 5 && ($row == 0 || $row == 5)} {
+                if {$col < $columns - 1 && ($row == 0 || $row == $rows - 1)} {
                     rect metal3 [expr {$xl + $unitwidth}] $yl [expr {$xl + $pitchx}] \
                         [expr {$yl + $unitheight}]
                 }
-                if {$row < 5 && ($col == 0 || $col == 5)} {
+                if {$row < $rows - 1 && ($col == 0 || $col == $columns - 1)} {
                     rect metal3 $xl [expr {$yl + $unitheight}] [expr {$xl + $unitwidth}] \
                         [expr {$yl + $pitchy}]
                 }
@@ -83,13 +109,22 @@ proc draw_int_caps {} {
             }
 
             lassign [dict get $plates $group] top bottom
-            set side [expr {$row >= 3 ? 1 : -1}]
+            set side [expr {$row >= $rows / 2 ? 1 : -1}]
+            set own [expr {$side > 0 ? "p" : "n"}]
+            set kind [expr {$row == 1 || $row == $rows - 2 ? "outer" : "inner"}]
+            set role [expr {[string match top* $top] ? "top" : "sum"}]
+            append role [expr {[string index $top end] eq $own ? "_own" : "_other"}]
+            set channel [expr {$yc + $side * $pitchy / 2.0}]
+            if {$kind eq "inner" && $col == 1} {
+                lappend guards [expr {$channel + $side * [lindex $guard 0]}] \
+                    [expr {$channel + $side * [lindex $guard 1]}]
+            }
 
             # Top plates leave on metal4 to a metal3 island in the gap on the left,
             # because unrelated metal3 must stay 1.34 um from any MiM cap.
             set gap [expr {$xl - $gapx}]
             set ystub [expr {$yc + $side * 1.83}]
-            set ytrack [expr {$yc + $side * ($unitheight + $gapy) / 2.0 + [dict get $topslot $top]}]
+            set ytrack [expr {$channel + $side * [dict get $slots $kind $role]}]
             rect metal4 [expr {$gap + 0.475}] [expr {$ystub - 0.4}] [expr {$xl + 0.7}] \
                 [expr {$ystub + 0.4}]
             rect metal3 [expr {$gap + 0.45}] [expr {min($ystub, $ytrack) - 0.2}] \
@@ -105,28 +140,27 @@ proc draw_int_caps {} {
         }
     }
 
-    # pins sit on one track of each net
-    set ytop       [expr {$y0 + 4 * $pitchy + $unitheight / 2.0}]
-    set ymid       [expr {$y0 + 3 * $pitchy + $unitheight / 2.0}]
+    # pins sit on one track of each net, the lower half mirrored
+    set ytop       [expr {$y0 + ($rows - 2) * $pitchy + $unitheight / 2.0}]
+    set ymid       [expr {$ytop - $pitchy}]
     set channeltop [expr {$ytop + $pitchy / 2.0}]
     set channelmid [expr {$ymid + $pitchy / 2.0}]
-    set ycentre    [expr {$y0 + (5 * $pitchy + $unitheight) / 2.0}]
+    set ycentre    [expr {$y0 + (($rows - 1) * $pitchy + $unitheight) / 2.0}]
     set yflip      [expr {2 * $ycentre}]
-    set leftpins [list \
-        topp  [expr {$channeltop + 0.28}] \
-        botp  [expr {$ytop + 0.55}] \
-        sum_p [expr {$channelmid + 0.84}] \
-        sum_n [expr {$yflip - $channelmid - 0.84}] \
-        botn  [expr {$yflip - $ytop - 0.55}] \
-        topn  [expr {$yflip - $channeltop - 0.28}]]
-    set rightpins [list \
-        outp  [expr {$ytop + 1.65}] \
-        sum_p [expr {$channelmid + 0.84}] \
-        sum_n [expr {$yflip - $channelmid - 0.84}] \
-        outn  [expr {$yflip - $ytop - 1.65}]]
+    set pins [list \
+        left  topp [expr {$channeltop - 0.84}] \
+        left  botp [expr {$ytop + 0.55}] \
+        left  sum_p [expr {$channelmid - 0.84}] \
+        right outp [expr {$ytop + 1.65}] \
+        right sum_p [expr {$channelmid - 0.84}]]
+    foreach {edge net y} $pins {
+        lappend pins $edge [string map {_p _n topp topn botp botn outp outn} $net] \
+            [expr {$yflip - $y}]
+    }
 
     # tracks, trunks and pins
     set trunky [dict create]
+    set crossings {}
     dict for {key xs} $tracks {
         lassign $key net y
         set xs [lsort -real $xs]
@@ -140,25 +174,72 @@ proc draw_int_caps {} {
         }
         paint::via via1 $xtrunk $y
         dict lappend trunky $net $y
-        foreach {pinnet piny} $leftpins {
-            if {$pinnet eq $net && abs($piny - $y) < 0.001} {
+        foreach {edge pinnet piny} $pins {
+            if {$pinnet ne $net || abs($piny - $y) > 0.001} continue
+            if {$edge eq "left"} {
                 set xa 0
                 paint::pin $net 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
-            }
-        }
-        foreach {pinnet piny} $rightpins {
-            if {$pinnet eq $net && abs($piny - $y) < 0.001} {
+                if {[string match sum* $net]} { lappend crossings sum $y }
+            } else {
                 set xb $width
                 paint::pin $net [expr {$width - 1.0}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]
             }
         }
+        if {[string match bot* $net]} { lappend crossings bot $y }
         rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
+    }
+
+    # Grounded bands under the crossings, one for each group of tracks closer
+    # than a band's width, and the crossed trunks cut round them
+    set cuts [dict create]
+    foreach kind {bot sum} {
+        set ys {}
+        foreach {name y} $crossings {
+            if {$name eq $kind} { lappend ys $y }
+        }
+        set ys [lsort -real $ys]
+        set groups {}
+        foreach y $ys {
+            if {[llength $groups] && $y - [lindex $groups end 1] < 1.5} {
+                lset groups end 1 $y
+            } else {
+                lappend groups [list $y $y]
+            }
+        }
+        lassign [dict get $bands $kind] xa xb nets
+        foreach item $groups {
+            set ya [expr {[lindex $item 0] - 0.35}]
+            set yb [expr {[lindex $item 1] + 0.35}]
+            rect metal1 [expr {$xa - 0.15}] $ya [expr {$xb + 0.15}] $yb
+            foreach net $nets {
+                dict lappend cuts $net [list [expr {$ya - 0.15}] [expr {$yb + 0.15}]]
+            }
+        }
     }
     dict for {net ys} $trunky {
         set ys [lsort -real $ys]
         set xtrunk [dict get $trunk $net]
-        rect metal1 [expr {$xtrunk - 0.15}] [expr {[lindex $ys 0] - 0.2}] \
-            [expr {$xtrunk + 0.15}] [expr {[lindex $ys end] + 0.2}]
+        set ybase [expr {[lindex $ys 0] - 0.2}]
+        set cutlist {}
+        if {[dict exists $cuts $net]} { set cutlist [lsort -real -index 0 [dict get $cuts $net]] }
+        foreach cut $cutlist {
+            lassign $cut ya yb
+            rect metal1 [expr {$xtrunk - 0.15}] $ybase [expr {$xtrunk + 0.15}] $ya
+            capcm::dip $xtrunk $ya $yb
+            set ybase $yb
+        }
+        rect metal1 [expr {$xtrunk - 0.15}] $ybase [expr {$xtrunk + 0.15}] \
+            [expr {[lindex $ys end] + 0.2}]
+    }
+
+    # Grounded strips in the inner channels, along the Cs rows, tied to the
+    # ground trunks
+    foreach {ya yb} $guards {
+        rect metal2 [expr {[lindex $shields 0] - 0.2}] [expr {min($ya, $yb)}] \
+            [expr {$xright + 4.0}] [expr {max($ya, $yb)}]
+        foreach x $shields {
+            paint::via via1 $x [expr {($ya + $yb) / 2.0}]
+        }
     }
 
     # shields from the substrate pin to the top track

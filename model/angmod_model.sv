@@ -19,7 +19,7 @@ module angmod_model (
 
   // Defaults give the ideal loop.
   real vref_v        = 0.9;
-  real cap_ratio     = 1.0 / 3.0;
+  real cap_ratio     = 0.25;
   real dc_gain_db    = 0.0;       // 0 means infinite gain
   real slew_v_per_s  = 0.0;       // 0 means no slewing limit
   real tau_s         = 0.0;
@@ -33,7 +33,7 @@ module angmod_model (
   real hysteresis_v  = 0.0;
   real dither_period = 0.0;
   real dither_step_v = 0.0;
-  real kick_ratio    = 0.41;
+  real kick_ratio    = 0.43;
 
   integer seed = 1;
 

@@ -58,13 +58,14 @@ module angmod_near_zero_tb;
   //---------------------------------------------------------------- word errors
 
   int  words_per_input = 48;
+  int  judging = 1;
   int  words = 0;
   real worst = -1.0;
   real worst_input = 0.0;
   real worst_word = 0.0;
 
   always @(posedge clk)
-    if (rst_n && valid === 1'b1) begin
+    if (rst_n && valid === 1'b1 && judging) begin
       real error;
       error = real'(word) - 32768.0 * (1.0 + xin);
       if (error < 0.0)
@@ -79,7 +80,7 @@ module angmod_near_zero_tb;
 
   // Each input restarts the decimator and runs until the given number of
   // words, so every valid word has its whole window at that input.
-  task automatic run_level(real level);
+  task automatic run_level(real level, int count);
     int count_before;
     next_cycle();
     xin = level;
@@ -87,10 +88,10 @@ module angmod_near_zero_tb;
     repeat (2) next_cycle();
     rst_n = 1'b1;
     count_before = words;
-    repeat ((words_per_input + 1) * RATIO + 2) next_cycle();
-    if (words - count_before != words_per_input) begin
+    repeat ((count + 1) * RATIO + 2) next_cycle();
+    if (judging && words - count_before != count) begin
       $display("ERROR %0d words at xin = %f, %0d expected",
-               words - count_before, level, words_per_input);
+               words - count_before, level, count);
       $fatal(1);
     end
   endtask
@@ -98,24 +99,77 @@ module angmod_near_zero_tb;
   //---------------------------------------------------------------- sweep
 
   // Steps of 0.05 FS across the range, and of 2.5e-4 FS within 0.01 FS of
-  // zero, in rising order so that each input starts near the last one.
-  int inputs = 0;
+  // 0, ±1/4, ±1/3 and ±1/2 FS, where a first-order loop idles. Inputs rise
+  // so that each starts near the last one.
+  localparam int  CENTRES  = 7;
+  localparam real FINE     = 2.5e-4;
+  localparam int  FINE_RUN = 40;
+
+  real centres [CENTRES] = '{-0.5, -1.0 / 3.0, -0.25, 0.0, 0.25, 1.0 / 3.0, 0.5};
+  int  inputs = 0;
+
+  task automatic run_fine(real centre);
+    for (int k = -FINE_RUN; k <= FINE_RUN; k++) begin
+      run_level(centre + FINE * k, words_per_input);
+      inputs++;
+    end
+  endtask
+
+  task automatic run_sweep();
+    int  next = 0;
+    real level;
+    for (int j = -18; j <= 18; j++) begin
+      level = 0.05 * j;
+      while (next < CENTRES && centres[next] + FINE * FINE_RUN < level - 1e-9) begin
+        run_fine(centres[next]);
+        next++;
+      end
+      if (next < CENTRES && level >= centres[next] - FINE * FINE_RUN - 1e-9)
+        continue;
+      run_level(level, words_per_input);
+      inputs++;
+    end
+    while (next < CENTRES) begin
+      run_fine(centres[next]);
+      next++;
+    end
+  endtask
+
+  //---------------------------------------------------------------- comparator offset
+
+  // The state centres on the comparator's threshold, so the coarse sweep is
+  // repeated with the offset at the specification's three-sigma bound each
+  // way. Only the state is read, over a few words a level.
+  localparam real OFFSET_BOUND = 0.030;
+  localparam int  OFFSET_WORDS = 8;
+
+  real state_peak_nominal;
+  real state_peak_plus;
+  real state_peak_minus;
+
+  task automatic run_offset(real offset, output real peak);
+    model.offset_v = offset;
+    state_peak = 0.0;
+    for (int j = -18; j <= 18; j++)
+      run_level(0.05 * j, OFFSET_WORDS);
+    peak = state_peak;
+  endtask
 
   initial begin
+    real largest;
     void'($value$plusargs("words=%d", words_per_input));
 
-    for (int j = -18; j <= -1; j++) begin
-      run_level(0.05 * j);
-      inputs++;
-    end
-    for (int k = -40; k <= 40; k++) begin
-      run_level(2.5e-4 * k);
-      inputs++;
-    end
-    for (int j = 1; j <= 18; j++) begin
-      run_level(0.05 * j);
-      inputs++;
-    end
+    run_sweep();
+    state_peak_nominal = state_peak;
+
+    judging = 0;
+    run_offset(OFFSET_BOUND, state_peak_plus);
+    run_offset(-OFFSET_BOUND, state_peak_minus);
+    largest = state_peak_nominal;
+    if (state_peak_plus > largest)
+      largest = state_peak_plus;
+    if (state_peak_minus > largest)
+      largest = state_peak_minus;
 
     $display("inputs = %0d", inputs);
     $display("words = %0d", words);
@@ -123,7 +177,10 @@ module angmod_near_zero_tb;
     $display("near_zero_input = %0.5f", worst_input);
     $display("near_zero_word = %0.0f", worst_word);
     $display("near_zero_lsb = %0.3f", worst / LSB);
-    $display("state_peak_v = %0.4f", state_peak);
+    $display("state_peak_nominal_v = %0.4f", state_peak_nominal);
+    $display("state_peak_plus_v = %0.4f", state_peak_plus);
+    $display("state_peak_minus_v = %0.4f", state_peak_minus);
+    $display("state_peak_v = %0.4f", largest);
     $finish;
   end
 

@@ -98,8 +98,8 @@ def test_ktc_noise_falls_with_temperature():
         ktc_noise(-300.0)
 
 
-def test_cap_ratio_is_a_third():
-    assert cap_ratio() == pytest.approx(1 / 3)
+def test_cap_ratio_is_a_quarter():
+    assert cap_ratio() == pytest.approx(1 / 4)
 
 
 # gain and swing, worst in both orders

@@ -28,7 +28,7 @@ def expected_sndr(amplitude, sigma, counted_bins):
     return 10 * math.log10((amplitude ** 2 / 2) / (2 * sigma ** 2 * counted_bins / POINTS))
 
 
-def ideal_loop(samples, vref=0.9, ratio=0.333333333, full_scale=0.9):
+def ideal_loop(samples, vref=0.9, ratio=0.25, full_scale=0.9):
     """Bits of an ideal first-order loop, in the order of operations of the model."""
     state, decision = 0.0, -1
     bits = np.empty(samples.size)
@@ -245,7 +245,7 @@ def test_dc_run_gives_the_corrected_mean(testbench, tmp_path, name, tolerance):
     model_bench.write_parameters(params, values, "a test")
     for level in (-0.37, 0.3):
         bits, states = model_bench.dc_run(image, folder, str(params), level, 32, 128, 7)
-        mean = corrected_mean(bits, states[0], states[-1], 3.0, 0.9)
+        mean = corrected_mean(bits, states[0], states[-1], 1 / values["cap_ratio"], 0.9)
         assert mean == pytest.approx(level, abs=tolerance)
         assert abs(bits.mean() - level) > 2 * tolerance
 

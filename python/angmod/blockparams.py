@@ -28,7 +28,7 @@ OSR          = 256
 VREF         = 0.9             # V, differential
 UNIT_CAP     = 50e-15          # F, one cap_mim_m3_1 unit of angmod_caps
 CS_UNITS     = 2
-CI_UNITS     = 6
+CI_UNITS     = 8
 DITHER_PERIOD = 4              # clocks, the two-stage Johnson counter of angmod_dither
 BOLTZMANN    = 1.380649e-23    # J/K
 

@@ -46,7 +46,7 @@ TONE_BIN        = 37
 SETTLE_CLOCKS   = 1024
 FIRST_SEED      = 101
 RUN_LIMIT_S     = 120       # one sine run
-SWEEP_LIMIT_S   = 600       # the near-zero sweep
+SWEEP_LIMIT_S   = 2400      # the near-zero sweep
 SPECTRUM_FILE   = "model_spectrum.txt"
 
 
@@ -196,7 +196,8 @@ def near_zero(folder, params_path):
     output = run(["vvp", "-n", image, f"+params={params_path}", "+seed=1"], folder, "near_zero.log",
                  SWEEP_LIMIT_S)
     found = []
-    for name in ("near_zero_lsb", "near_zero_input", "state_peak_v"):
+    for name in ("near_zero_lsb", "near_zero_input", "state_peak_nominal_v", "state_peak_plus_v",
+                 "state_peak_minus_v", "state_peak_v"):
         lines = [line for line in output.splitlines() if line.startswith(f"{name} = ")]
         if len(lines) != 1:
             raise BenchError(f"near-zero testbench printed no single {name} line")

@@ -15,7 +15,7 @@ from angmod.mean import (SampleError, capture_misses, corrected_mean, decisions_
                          read_record)
 
 FULL_SCALE_V = 0.9     # differential reference, 1 FS
-CAP_RATIO = 3.0        # Ci / Cs, 6 units over 2
+CAP_RATIO = 4.0        # Ci / Cs, 8 units over 2
 
 
 def main(argv=None):

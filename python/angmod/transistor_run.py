@@ -16,7 +16,7 @@ from angmod.mean import SampleError, corrected_mean, decisions_from_record, read
 
 ROOT = Path(__file__).resolve().parents[2]
 FULL_SCALE_V = 0.9
-CAP_RATIO = 3.0
+CAP_RATIO = 4.0        # Ci / Cs, 8 units over 2
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(\w+)\.spice\s*$", re.IGNORECASE)

@@ -190,17 +190,17 @@ The modulator's ports are listed below.
 | bit | output | 0 / vdd | decision, set after the rising edge of phase 1; to be registered on the next rising clk edge |
 
 The drawn block's LEF puts each pin as a 0.6 um square on the block's edge,
-with everything else as obstruction. The block is 218.0 × 127.0 um, and the
+with everything else as obstruction. The block is 227.0 × 127.0 um, and the
 table below gives the pins in the LEF's coordinates.
 
 | Pin | Edge | Layer | Centre (um) |
 |---|---|---|---|
 | vdd | top | metal3 | x = -7.8 |
-| vss | bottom | metal3 | x = 203.8 |
+| vss | bottom | metal3 | x = 212.8 |
 | inp, refp, vcm, refn, inn | left | metal2 | y = 49.13, 47.93, 40.00, 32.07, 30.87 |
 | clk | left | metal2 | y = -27.13 |
-| ibias | top | metal4 | x = 151.0 |
-| bit | bottom | metal2 | x = 193.98 |
+| ibias | top | metal4 | x = 160.0 |
+| bit | bottom | metal2 | x = 202.98 |
 
 The decimator's ports (clk, rst_n, bit_in, word, valid) are listed in the
 datasheet, section 2.
@@ -219,12 +219,12 @@ and the loop model is `model/angmod_model.sv`.
 |---|---|
 | angmod_sampler | input, top-plate and summing-node transmission gates, LVT NMOS with PMOS |
 | angmod_dac | reference transmission gates on the bottom plates and their gating logic |
-| angmod_caps | Cs (100 fF) and Ci (300 fF) of each side in 50 fF cap_mim_m3_1 units |
+| angmod_caps | Cs (100 fF, 2 units) and Ci (400 fF, 8 units) of each side in 50 fF cap_mim_m3_1 units, Cs/Ci = 1/4 |
 | angmod_ota | folded-cascode OTA in weak inversion and its bias from ibias |
 | angmod_cmfb | switched-capacitor common-mode feedback |
 | angmod_clockgen | drawn: two-phase non-overlapping clock generator with delayed phases |
-| angmod_dither | drawn: Johnson counter of four kit latches on p1 and p2, a line delay, and a 9.5 fF MIM plate a side onto the summing nodes, driven between refn and refp |
-| angmod_comparator | drawn: StrongARM latch with a cross-quad input pair, and SR latch |
+| angmod_dither | drawn: Johnson counter of four kit latches on p1 and p2, a line delay, and a 2.09 um MIM plate a side (about 10 fF, a dither of about 0.10 of a full step) onto the summing nodes, driven between refn and refp |
+| angmod_comparator | drawn: StrongARM latch with a cross-quad input pair, kickback cancellers at the quad's ends, and SR latch |
 | angmod_integrator | drawn: sampler, DAC, capacitors, OTA and CMFB, with split loop ports |
 | angmod_modulator | drawn top: integrator, clock generator, comparator and dither, with its LEF |
 
@@ -274,10 +274,13 @@ switches, capacitor array with CMFB, and OTA are files of their own
 places them and joins them by straight wires, and writes the LEF.
 
 The integrator keeps its four sub-blocks on one horizontal axis of symmetry:
-the capacitor array holds the 16 units as a 4 × 4 common-centroid pattern
-inside a ring of dummies, with grounded trunks between the bottom-plate and
-summing-node trunks, and the OTA's input pair is a common-centroid quad. The
-comparator's input pair is a cross-quad of halves between dummies, with the
+the capacitor array holds the 20 units as a common-centroid pattern of 4
+rows of 5 inside a ring of dummies, with ground trunks on both sides of the
+bottom-plate and summing-node trunk pairs and a grounded metal1 band under
+each place where a track crosses the other pair's trunks, and the OTA's input
+pair is a common-centroid quad. The comparator's input pair is a cross-quad
+of halves between its kickback cancellers, devices equal to the halves with
+source and drain on clk, with the
 latch mirrored about the cell's axis, its inputs entering at the top and its
 clock and outputs leaving at the bottom. The clock generator is one row of
 gate columns whose eight phases leave its top edge as a bus, with p2 and p2b
@@ -290,7 +293,14 @@ row, and a second bus under the row carries p1 and p2 to the dither and the
 comparator and the decision back. The comparator's inputs rise on metal4
 beside the CMFB and drop onto the OTA's output columns, and the dither's
 plates reach the summing nodes on metal4 with a grounded strip between the
-two lines.
+two lines. Both references run on metal4 below the clock generator, off its
+phase chains, to the dither.
+
+The LEF obstructs every routing layer, met1 to met5, over the whole outline
+(`tests/test_lef.py` reads the written LEF and fails where any is open), so a
+chip routes nothing over the block. The integrator and the comparator take no
+metal fill: the summing nodes and the Ci top plates float in phase 1, and
+charge coupled into them enters at the loop's input, where it is not shaped.
 
 ![Layout of the whole modulator](doc/angmod_modulator_layout.png)
 
