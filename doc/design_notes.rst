@@ -1495,3 +1495,16 @@ so the quad keeps its neighbours. On the drawn comparator the settling bench
 reads 0.977 at tt, 0.972 at ff_hot and 0.981 at ss_cold. They add about
 35 fF of gate and junction to p1; the comparator's energy, drawn from vdd,
 read 278.8 fJ at ff_hot over 30 samples against 276 fJ before.
+
+10.7 Phase-1 operating point of the new array
+---------------------------------------------
+
+In the first CI run with the 8-unit array (commit a4767e4) the integrator's
+own loop bench found no phase-1 operating point at tt and ff_hot: gmin and
+source stepping ran into a singular matrix and the transient fallback ended
+in NaN, so integrator_margin gave no value there. The loop fixture now also
+sets nodesets on both outputs and both summing nodes at vcm, where its DC
+paths hold them. The integrator bench then reads 81.9 deg at tt and
+81.4 deg at ff_hot, and the modulator's loop bench converges at every
+corner and in every mismatch sample without a fallback (its post script
+checks the log).
