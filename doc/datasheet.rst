@@ -411,7 +411,7 @@ The timing that the flow closes is listed below.
 ==========================
 
 Reference. refp and refn supply the DAC's charge, budgeted at 90 fC a cycle
-a side at most, and the dither's, 8.6 fC an edge a side on every second
+a side at most, and the dither's, about 9.3 fC an edge a side on every second
 clock. Every figure above was simulated with sources of 1 kOhm. A source of
 higher impedance was not simulated and needs a decoupling capacitor on each
 pin.
@@ -460,8 +460,8 @@ the run folders of the CI run of commit b116440.
 9.1 Floorplan
 -------------
 
-The modulator is one drawn block, angmod_modulator, of 218.0 × 127.0 um
-(27,686 um²), with its LEF written by Magic. The integrator keeps the upper
+The modulator is one drawn block, angmod_modulator, of 227.0 × 127.0 um
+(28,829 um²), with its LEF written by Magic. The integrator keeps the upper
 part, with its switch block, capacitor array, OTA and CMFB on one horizontal
 axis of symmetry. The clock generator, the dither and the comparator hang
 from one row line below it. Between the integrator and that row runs the
@@ -469,8 +469,12 @@ phase bus (the delayed phases and the decision to the switch block), and a
 second bus under the row carries p1 and p2 to the dither and the comparator
 and the decision back. The comparator's inputs rise on metal4 beside the
 CMFB and drop onto the OTA's output columns. The dither's plates reach the
-summing nodes on metal4 with a grounded strip between the two lines. vdd
-enters at the upper left and vss at the lower right, both on metal3.
+summing nodes on metal4 with a grounded strip between the two lines. Both
+references run on metal4 below the clock generator to the dither. vdd
+enters at the upper left and vss at the lower right, both on metal3. The
+LEF obstructs met1 to met5 over the whole outline, and the integrator and
+comparator must be kept free of metal fill, because the summing nodes and
+the Ci top plates float in phase 1.
 
 .. figure:: angmod_modulator_layout.png
 
@@ -498,7 +502,7 @@ bottom edge.
    * - vss
      - bottom
      - metal3
-     - x = 203.8 (1.6 um wide)
+     - x = 212.8 (1.6 um wide)
    * - inp, refp, vcm, refn, inn
      - left
      - metal2
@@ -510,11 +514,11 @@ bottom edge.
    * - ibias
      - top
      - metal4
-     - x = 151.0
+     - x = 160.0
    * - bit
      - bottom
      - metal2
-     - x = 193.98
+     - x = 202.98
 
 9.3 Drawn blocks
 ----------------
@@ -535,15 +539,17 @@ named in section 10.
      - Devices (extracted)
      - Matching
    * - Integrator
-     - 191.8 × 76.1
-     - 14,593
-     - 175, 16 MIM units with 20 dummies
-     - common-centroid array, common-centroid OTA pair, interleaved sources
+     - 200.8 × 76.1
+     - 15,278
+     - 181, 20 MIM units with 22 dummies
+     - common-centroid array of 4 rows of 5, shielded trunk crossings,
+       common-centroid OTA pair, interleaved sources
    * - Comparator
      - 17.2 × 28.0
      - 481.6
      - 30
-     - cross-quad input pair with dummies, latch mirrored about the axis
+     - cross-quad input pair between kickback cancellers, latch mirrored
+       about the axis
    * - Clock generator
      - 110.1 × 17.9
      - 1,971.9
@@ -551,19 +557,19 @@ named in section 10.
      - p2 and p2b as a matched pair on the bus
    * - Dither
      - 64.3 × 21.7
-     - 1,393.0
+     - 1,398.8
      - 87, 2 MIM plates
      - plates and line drivers as a symmetric pair
    * - Whole modulator
-     - 218.0 × 127.0
-     - 27,686
-     - 356
+     - 227.0 × 127.0
+     - 28,829
+     - 362
      - the blocks above, joined by straight wires
 
-The extracted top adds the wiring of the buses and straps, 1,582 fF of
+The extracted top adds the wiring of the buses and straps, 1,645 fF of
 capacitance over the whole block, which puts the modulator's power at tt
 about 0.5 uW above the leaves' own extractions. The design notes keep what
-the drawing taught (sections 2.4, 2.5, 6.7 to 6.9 and 9).
+the drawing taught (sections 2.4, 2.5, 6.7 to 6.9, 9 and 10).
 
 10. Verification
 ================

@@ -29,6 +29,24 @@ drawn blocks.
 
 ## 1 Results
 
+The design has changed since the run that the table below comes from: Ci
+is 8 units (Cs/Ci = 1/4) in a common-centroid array with shielded trunk
+crossings, the comparator has kickback cancellers, the dither plates are
+2.09 um squares, the model reads the state range with the comparator's
+offset at ±30 mV, and the own rows near_zero_words (0.9 LSB), state_range
+(0.57 V), hold_step (1.5 mV), decision_input (0.95) and the dither's step
+window (33 to 113 mV) are tighter. A CI run of the new design (commit
+e467b25) was started and had not finished when this was written, so the
+table is not yet updated from it and nothing below is signed off for the
+new design. Single-bench runs of the new design on the extracted blocks
+read near_zero_words 0.825 to 0.856 LSB, state_range at most 0.503 V,
+hold_step at most 1.18 mV (ss_cold), decision_input at least 0.972
+(ff_hot) and converter_power 19.98 uW at tt (design notes, section 10).
+The first CI run of the new design (commit a4767e4) failed
+integrator_margin at tt and ff_hot on a phase-1 operating point (design
+notes, section 10.7); its model, agreement, modulator, start-up, dither,
+comparator and clock-generator rows were met.
+
 The table below gives every row of the specification and the project's own
 rows, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every
@@ -123,11 +141,24 @@ the sign-off tool, the devices of its extracted netlist, and LVS.
 
 | Block | Size (um) | Area (um²) | Devices (extracted) | Wiring (fF) | DRC, LVS |
 |---|---|---|---|---|---|
-| angmod_integrator | 191.8 × 76.1 | 14,593 | 175 | 1,003 | clean, match |
-| angmod_comparator | 17.2 × 28.0 | 481.6 | 30 | 58.6 | clean, match |
+| angmod_integrator | 200.8 × 76.1 | 15,278 | 181 | 1,052.7 | clean, match |
+| angmod_comparator | 17.2 × 28.0 | 481.6 | 30 | 65.4 | clean, match |
 | angmod_clockgen | 110.1 × 17.9 | 1,971.9 | 64 | 218.5 | clean, match |
-| angmod_dither | 64.3 × 21.7 | 1,393.0 | 87 | 108.4 | clean, match |
-| angmod_modulator | 218.0 × 127.0 | 27,686 | 356 | 1,580.9 | clean, match, LEF checked |
+| angmod_dither | 64.3 × 21.7 | 1,398.8 | 87 | 108.6 | clean, match |
+| angmod_modulator | 227.0 × 127.0 | 28,829 | 362 | 1,644.7 | clean, match, LEF checked |
+
+The references reach the dither below the clock generator, clear of its
+phase chains. The table below gives the extracted coupling (fF) from each
+reference to each phase line in the whole top, from the same run's
+extraction of angmod_modulator. refp couples 0.25 fF and refn 0.014 fF to
+the clock generator's internal nets; with refp routed over the generator
+(`signoff extract` of the top of commit be3337d) these were 1.85 fF and
+0.17 fF.
+
+| Reference | p1 | p1b | p1d | p1db | p2 | p2b | p2d | p2db |
+|---|---|---|---|---|---|---|---|---|
+| refp | 0.082 | 0.114 | 0.068 | 0.102 | 0.081 | 0.106 | 0.005 | 0.003 |
+| refn | 0.126 | 0.114 | 0.048 | 0.099 | 0.066 | 0.103 | 0.000 | 0.000 |
 
 The converter (the whole drawn modulator and the routed decimator) takes
 19.85 uW at tt and +0.5 FS: 16.00 uW for the modulator with its top wiring
