@@ -44,8 +44,9 @@ hold_step at most 1.18 mV (ss_cold), decision_input at least 0.972
 (ff_hot) and converter_power 19.98 uW at tt (design notes, section 10).
 The first CI run of the new design (commit a4767e4) failed
 integrator_margin at tt and ff_hot on a phase-1 operating point (design
-notes, section 10.7); its model, agreement, modulator, start-up, dither,
-comparator and clock-generator rows were met.
+notes, section 10.7); its model, agreement and modulator rows and the
+dither, comparator and clock-generator configurations were met, and it was
+stopped before its other rows and faults ran.
 
 The table below gives every row of the specification and the project's own
 rows, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold
