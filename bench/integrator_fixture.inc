@@ -23,9 +23,11 @@ vdd vdd 0 {vdd}
 * ss_cold on a false solution with the pin at -0.46 V and every branch off.
 .nodeset v(ibias)=0.7
 
-* Outputs and summing nodes start at vcm, where the DC paths hold them. With
-* eight Ci units the extracted integrator's phase-1 operating point otherwise
-* failed at tt and ff_hot: gmin and source stepping ran into a singular
+* Outputs and summing nodes start at vcm, where the DC paths hold them.
+* Capacitors are open at DC, so the unit count itself does not enter the
+* operating point; but on the redrawn array's extracted netlist (eight Ci
+* units, the grounded bands) Newton's path from the default start failed in
+* phase 1 at tt and ff_hot: gmin and source stepping ran into a singular
 * matrix and the transient fallback ended in NaN.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(sum_p)=0.9 v(sum_n)=0.9
 

@@ -1508,3 +1508,31 @@ paths hold them. The integrator bench then reads 81.9 deg at tt and
 81.4 deg at ff_hot, and the modulator's loop bench converges at every
 corner and in every mismatch sample without a fallback (its post script
 checks the log).
+
+The integrator's own bench still loaded the outputs with the comparator's
+first input stage (one 5 um pair and its tail). It now carries the stage as
+drawn: the tail's two halves, both halves of each input device, the four
+kickback cancellers with drain and source on p1, and the precharge devices.
+At tt it reads 82.2 deg of phase margin, 73.8 deg in the hold phase and
+75.5 dB of gain (integrator_alone, run at tt on the uncommitted tree after
+e467b25).
+
+10.8 CI time of the first run with the new array
+------------------------------------------------
+
+The CI of e467b25, on a clean clone, was stopped by the project's CI after
+7075 s, and a local run of the same commit had not finished after 100
+minutes. Its mean rows gave no value at tt: each modulator run of the mean
+bench (32 settling cycles and 128 counted bits, 161 clock periods) takes
+about 905 s on one core alone (tt at -0.5 FS, at e467b25 and at b116440
+alike, so the new array did not slow it), and about half as long again with
+every core busy. With ten ngspice runs on eight cores the tt runs passed
+the tool's 30-minute limit. The model bench, which now sweeps near zero
+three times (nominal offset and ±30 mV) and is run again at each corner for
+the dither counter's fault, added to the load.
+
+The mean bench now counts 64 bits, as the offset and agreement benches do
+(97 periods). The corrected mean is exact for any window of the loop's
+equation; on the 128-bit records of that run (tt at -0.5 FS, ff_hot at 0
+and +0.5 FS) the first 64 bits give the same mean within 6e-6 FS, against
+the 0.005 FS row, and 16 settling cycles would still be within 2e-5 FS.

@@ -105,8 +105,12 @@ or run that covers it.
    * - R10
      - The CI time estimate was 1.7 to 2.6 times low.
      - medium
-     - 128 counted cycles in the mean rows and 64 in the offset and agreement
-       benches; planted circuit faults go on short benches.
+     - 64 counted cycles after 32 settling ones in the mean, offset and
+       agreement benches (the mean rows counted 128 until the first CI of the
+       eight-unit array ran past its time; design notes, section 10.8);
+       the clock generator's planted fault goes on its short bench, while the
+       dither counter's is caught by the model's near-zero row and so reruns
+       the model bench at each corner.
      - each bench prints its run time; the CI wall time is in the README
    * - S1
      - A DC input of +0.0002 FS gives alternating bits with a pair of ones every

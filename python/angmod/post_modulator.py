@@ -11,11 +11,12 @@ import argparse
 import os
 import sys
 
+from angmod.blockparams import CI_UNITS, CS_UNITS, VREF
 from angmod.mean import (SampleError, capture_misses, corrected_mean, decisions_from_record,
                          read_record)
 
-FULL_SCALE_V = 0.9     # differential reference, 1 FS
-CAP_RATIO = 4.0        # Ci / Cs, 8 units over 2
+FULL_SCALE_V = VREF   # differential reference, 1 FS
+CAP_RATIO = CI_UNITS / CS_UNITS   # Ci / Cs, from the capacitor cell's unit counts
 
 
 def main(argv=None):

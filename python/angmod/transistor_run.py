@@ -12,11 +12,12 @@ import subprocess
 import time
 from pathlib import Path
 
+from angmod.blockparams import CI_UNITS, CS_UNITS, VREF
 from angmod.mean import SampleError, corrected_mean, decisions_from_record, read_record
 
 ROOT = Path(__file__).resolve().parents[2]
-FULL_SCALE_V = 0.9
-CAP_RATIO = 4.0        # Ci / Cs, 8 units over 2
+FULL_SCALE_V = VREF   # differential reference, 1 FS
+CAP_RATIO = CI_UNITS / CS_UNITS   # Ci / Cs, from the capacitor cell's unit counts
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(\w+)\.spice\s*$", re.IGNORECASE)
