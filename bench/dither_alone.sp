@@ -17,7 +17,8 @@ angmod dither on its own
 
 .csparam half    = {vdd/2}
 .csparam tbegin  = {tstart + 1.5*tperiod}
-.csparam tstop   = {tstart + 6*tperiod}
+.csparam tcount  = {tstart + 17.5*tperiod}
+.csparam tstop   = {tstart + 18*tperiod}
 .csparam window  = 400n
 
 *------------------------------------------------------------- Supplies and sources
@@ -85,6 +86,28 @@ let ci = abs(q_ci)/0.9
 if ci lt 100f
   echo "ERROR Ci not measured"
   quit 1
+end
+
+* Edges of the line over the 16 clocks after the first one and a half. The
+* counter's square wave of 4 clocks gives 8; a counter that stops gives none
+* and one that only swaps its two stages gives 16.
+let line_edges = 0
+let k = 1
+while k le 24
+  let t_cross = -1
+  meas tran t_cross when v(xdut.shiftp)=$&half cross=$&k from=$&tbegin to=$&tcount
+  if t_cross gt 0
+    let line_edges = line_edges + 1
+  end
+  let k = k + 1
+end
+echo "line_edges = $&line_edges"
+
+* The steps and the delay are read only where the line moved. Where it did
+* not, the bench prints no step figure, so that those rows give no value.
+if line_edges lt 2
+  echo "no step read: the line made $&line_edges edges in 16 clocks"
+  quit 0
 end
 
 * Line edges after the first clock, and the p1 rise before each

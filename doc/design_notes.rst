@@ -1531,8 +1531,29 @@ the tool's 30-minute limit. The model bench, which now sweeps near zero
 three times (nominal offset and ±30 mV) and is run again at each corner for
 the dither counter's fault, added to the load.
 
-The mean bench now counts 64 bits, as the offset and agreement benches do
-(97 periods). The corrected mean is exact for any window of the loop's
-equation; on the 128-bit records of that run (tt at -0.5 FS, ff_hot at 0
-and +0.5 FS) the first 64 bits give the same mean within 6e-6 FS, against
-the 0.005 FS row, and 16 settling cycles would still be within 2e-5 FS.
+A second clean-clone CI run, with the mean bench at 64 bits, ran as slowly:
+after 38 minutes the agreement runs had just ended and two of the nine mean
+runs had finished, and a 5-period piece of the mean deck took 70 s there
+against 25 s alone. Eight such pieces run side by side on this machine take
+1.5 times as long as one alone, and the ten processes of CI (eight for the
+modulator's configuration, two for the others) take up to 2.8 times as
+long. That run was stopped and the CI's load was cut in two ways that leave
+every row and limit as it was:
+
+- The mean, offset and agreement benches count 32 bits after 32 settling
+  cycles (65 periods, against 161 and 97). The corrected mean is exact for
+  any window of the loop's equation, so the window sets only how much a
+  state reading weighs. On the 22 records of e467b25's runs (mean, offset,
+  agreement and whole-top benches, 64 or 128 bits, every corner) the first
+  32 counted bits give the mean of the first 64 within 1.7e-5 FS (0.015 mV
+  of input), against the 0.005 FS row; 16 settling cycles would leave up to
+  4.5e-5 FS. The whole-top and converter benches keep 64 bits, since the
+  converter's power is read over the same window and sits near its row.
+- The dither counter's planted fault is caught on the dither's own bench,
+  which now counts the line's edges over 16 clocks (row dither_alone_edges,
+  8 for the square wave of 4 clocks). With the fault applied it reads 0 at
+  every corner (``signoff sim`` of the dither bench on a patched copy), so
+  the fault no longer reruns the model bench, 12 minutes a corner. The
+  fault still moves the model's figures (the model then runs without a
+  dither, and near_zero_words read 1.65 to 1.84 LSB without one, section
+  7.1), but no row of the model is what catches it now.

@@ -105,12 +105,11 @@ or run that covers it.
    * - R10
      - The CI time estimate was 1.7 to 2.6 times low.
      - medium
-     - 64 counted cycles after 32 settling ones in the mean, offset and
-       agreement benches (the mean rows counted 128 until the first CI of the
-       eight-unit array ran past its time; design notes, section 10.8);
-       the clock generator's planted fault goes on its short bench, while the
-       dither counter's is caught by the model's near-zero row and so reruns
-       the model bench at each corner.
+     - 32 counted cycles after 32 settling ones in the mean, offset and
+       agreement benches (128 and 64 until the first CI runs of the
+       eight-unit array ran past their time; design notes, section 10.8);
+       planted circuit faults go on short benches, the dither counter's on
+       the dither's own bench.
      - each bench prints its run time; the CI wall time is in the README
    * - S1
      - A DC input of +0.0002 FS gives alternating bits with a pair of ones every

@@ -4,7 +4,7 @@
 """Prints the corrected means of the transistor modulator and of the loop model.
 
 Both run at the corner and DC input that the sign-off tool sets, 32 settling
-cycles and 64 counted bits each. The model takes its parameters from the
+cycles and 32 counted bits each, as the mean benches count. The model takes its parameters from the
 block benches of the same corner. Exits non-zero when any step fails.
 """
 
@@ -17,7 +17,7 @@ from angmod.mean import SampleError, corrected_mean
 from angmod.transistor_run import CAP_RATIO, FULL_SCALE_V, RunError, bench_inputs, run_modulator
 
 SETTLE = 32
-COUNT  = 64
+COUNT  = 32
 SEED   = 7
 
 
