@@ -12,6 +12,12 @@ into 17-bit words at 4 kHz, with 10-bit accuracy, from a 1.024 MHz clock
 (OSR 256, 2 kHz band). It is built in SKY130 for 1.62 to 1.98 V and -40 to
 85 C.
 
+The integrator samples onto Cs of 100 fF a side and integrates on Ci of
+400 fF a side (Cs/Ci = 1/4), both of 50 fF MIM units, with Ci's eight units
+a side in a common centroid with dummies, so that the state peaks near
+0.50 V and keeps 10% under the range to which the OTA's gain is read even
+with a comparator offset of 30 mV.
+
 The comparator is a clocked StrongARM latch with no static current in place
 of a statically biased preamplifier. The first-order loop shapes the latch's
 offset and noise out of the band, and the integrator swing absorbs them. A
@@ -163,57 +169,62 @@ block), or the decimator's RTL and routed netlist.
      - Source
    * - Peak SNDR in 2 kHz
      - tt, ss_cold, ff_hot
-     - 72.86, 72.89, 73.17 dB
+     - 72.55, 72.27, 73.04 dB
      - ≥ 62 dB (66 dB stretch)
      - model
    * - Worst decimated word, DC input
-     - near 0 FS and across ±0.9 FS
-     - 1.00 LSB at 10 bits
-     - ≤ 1 LSB
+     - across ±0.9 FS, stepped finely near 0, ±1/4, ±1/3 and ±1/2 FS
+     - 0.856 LSB at 10 bits
+     - ≤ 0.9 LSB
      - model and RTL
+   * - Largest comparator input, dither included
+     - comparator offset of the corner and ±30 mV, across ±0.9 FS
+     - 0.503 V
+     - ≤ 0.57 V (the OTA's gain is read to ±0.63 V)
+     - model
    * - Corrected-mean error
-     - tt, -0.5, 0 and +0.5 FS, 128 bits
-     - 5.2e-4 FS
+     - tt, -0.5, 0 and +0.5 FS, 32 bits
+     - 5.1e-4 FS
      - ≤ 0.003 FS
      - extracted
    * - Corrected-mean error
      - every corner, -0.5, 0 and +0.5 FS
-     - 1.48e-3 FS
+     - 1.13e-3 FS
      - ≤ 0.005 FS
      - extracted
    * - Corrected-mean error, whole top
      - every corner, +0.5 FS, 64 bits
-     - 4.6e-4 FS
+     - 7.1e-4 FS
      - ≤ 0.005 FS
      - top
    * - Model against transistors
-     - ±0.5 FS, 64 bits, every corner
-     - 1.44e-3 FS
+     - ±0.5 FS, 32 bits, every corner
+     - 1.03e-3 FS
      - ≤ 0.003 FS
      - model, extracted
    * - Offset, untrimmed
      - tt, sigma of 10 mismatch samples
-     - 2.68 mV
+     - 2.09 mV
      - reported
      - extracted
    * - Modulator power
      - tt (ss_cold, ff_hot), 0 FS
-     - 15.6 (13.6, 17.9) uW
+     - 15.7 (13.7, 18.0) uW
      - ≤ 40 uW at tt
      - extracted
    * - Modulator power, whole top
      - tt (ss_cold, ff_hot), +0.5 FS
-     - 16.0 (13.9, 18.4) uW
+     - 16.1 (13.9, 18.4) uW
      - ≤ 40 uW at tt
      - top
    * - Converter power
      - tt, +0.5 FS, with the decimator
-     - 19.85 uW
+     - 19.98 uW
      - ≤ 20 uW
      - top, routed
    * - Start-up
      - supply ramp of 10 us from 0 V, also 10 mismatch samples
-     - 20.3 us
+     - 23.2 us
      - ≤ 100 us
      - extracted
    * - OTA DC gain
@@ -228,47 +239,47 @@ block), or the decimator's RTL and routed netlist.
      - extracted
    * - Phase margin, differential
      - phase 2 (phase 1)
-     - 81.5 (73.3) deg
+     - 82.1 (74.8) deg
      - ≥ 60 deg
      - extracted
    * - Phase margin, common mode
      - phase 2 (phase 1)
-     - 73.6 (87.0) deg
+     - 73.4 (87.7) deg
      - ≥ 60 deg
      - extracted
    * - Sampling settling error
      - ss_cold, largest step (input at 1.0 V)
-     - 2.8e-3 % (1.0e-4 %)
+     - 5.7e-4 % (5.2e-4 %)
      - ≤ 0.1 %
      - extracted
    * - Integration settling error
      - ss_cold, largest step
-     - 0.011 %
+     - 5.0e-3 %
      - ≤ 0.1 %
      - extracted
    * - Held-state step in phase 1
      - no dither edge
-     - 1.87 mV
-     - ≤ 2 mV
+     - 1.06 mV
+     - ≤ 1.5 mV
      - extracted
    * - Comparator input at the decision
      - over the settled state, kickback included
-     - 0.919
-     - ≥ 0.9
+     - 0.972
+     - ≥ 0.95
      - extracted
    * - Comparator decision time
      - 1 mV beyond offset, 30 samples
-     - 4.02 ns
+     - 3.82 ns
      - ≤ 100 ns
      - extracted
    * - Comparator offset
      - sigma of 30 samples
-     - 5.24 mV
+     - 5.00 mV
      - ≤ 10 mV
      - extracted
    * - Comparator energy
      - per decision, 30 samples
-     - 276 fJ
+     - 279 fJ
      - ≤ 300 fJ (stretch)
      - extracted
    * - Clock non-overlap, delay
@@ -350,28 +361,28 @@ the rest. The table below gives the figures at tt.
      - Power at tt
      - Source
    * - Whole drawn top, +0.5 FS
-     - 16.0 uW
+     - 16.1 uW
      - modulator_drawn bench, top
    * - Modulator, four drawn leaves
-     - 15.5 to 15.6 uW
+     - 15.7 uW
      - modulator bench, extracted
    * - Clock generator
      - 1.91 uW
      - clockgen bench, extracted
    * - Comparator and SR latch
-     - 0.21 uW (208 fJ at 1.024 MHz)
+     - 0.22 uW (213 fJ at 1.024 MHz, mean of 30 samples)
      - comparator bench, extracted
    * - Integrator, bias and dither
-     - 13.4 uW
+     - 13.6 uW
      - by difference
    * - Decimator
      - 3.85 uW
      - routed netlist's activity at 0 and +0.5 FS, typical Liberty
    * - Converter
-     - 19.85 uW
+     - 19.98 uW
      - converter bench, top and routed
 
-The top's buses and straps add about 0.45 uW to the leaves' figure, and the
+The top's buses and straps add about 0.46 uW to the leaves' figure, and the
 clock generator's own wiring about 0.8 uW to its schematic's 1.10 uW (design
 notes, section 9.7). The decimator clocks its integrators, phase counter,
 strobe and valid on the free-running clock and its once-a-word registers on
@@ -424,10 +435,10 @@ single clock of 50% duty is enough. The decimator must run on the same clock
 edge that the modulator's phase 1 begins with.
 
 Input. Each input pin charges the 100 fF sampling capacitor once a cycle.
-Through 10 kOhm the sampled step settles to 2.8e-3 % within phase 1 at
+Through 10 kOhm the sampled step settles to 5.7e-4 % within phase 1 at
 ss_cold. A larger source impedance was not simulated.
 
-Start-up. The common modes settle within 20.3 us of the supply reaching
+Start-up. The common modes settle within 23.2 us of the supply reaching
 90%. The decimator should be released from reset after that, so that its
 first valid word is a full window of settled bits.
 
@@ -435,7 +446,7 @@ first valid word is a full window of settled bits.
 =============================
 
 Each curve below was drawn by ``make plots`` (python/angmod/plots.py) from
-the run folders of the CI run of commit b116440.
+the run folders of the CI run of commit 26eb979.
 
 .. figure:: angmod_sndr.png
 
@@ -448,7 +459,7 @@ the run folders of the CI run of commit b116440.
 .. figure:: angmod_mean_error.png
 
    Corrected-mean error against DC input at each corner, transistors with the
-   four drawn leaves extracted, 128 counted bits.
+   four drawn leaves extracted, 32 counted bits.
 
 .. figure:: angmod_comparator_offset.png
 
@@ -576,7 +587,7 @@ the drawing taught (sections 2.4, 2.5, 6.7 to 6.9, 9 and 10).
 
 Every figure above comes from ``signoff run`` on the six configurations in
 signoff/, whose last lines read SIGNOFF PASS for each in the CI run of commit
-b116440 (1907 s of wall time on 8 cores). Six planted faults (the clock
+26eb979 (5074 s of wall time on 8 cores). Six planted faults (the clock
 generator's ramp, the integrator layout's shared column, the dither
 counter's feedback, the decimator's early valid, the comparator layout's
 crossed latch and the top's p2 bus track) are each caught by the row or the

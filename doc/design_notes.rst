@@ -1557,3 +1557,17 @@ every row and limit as it was:
   fault still moves the model's figures (the model then runs without a
   dither, and near_zero_words read 1.65 to 1.84 LSB without one, section
   7.1), but no row of the model is what catches it now.
+
+With both changes, and with the model, agreement and whole-top benches
+allowed an hour a run, the clean-clone CI run of 26eb979 passed every
+configuration in 5074 s of wall time. That is still over the 45 minutes
+set for this version. Three runs are recorded: the mean bench at 128 bits
+(stopped by the project's CI after 7075 s), at 64 bits (stopped here after
+38 minutes with the mean runs unfinished), and at 32 bits with the dither
+fault moved (5074 s). The remaining load is the
+transistor runs that the locked rows name (nine mean runs, six agreement
+runs, ten offset samples, thirteen start-up runs and the whole top), about
+2,400 clock periods of the whole modulator at some 5.6 CPU seconds each
+alone; the run of b116440, with longer benches, took 1907 s, so this
+machine's speed also varies between runs. Fewer runs would drop rows or
+samples, so the CI time is left as a recorded miss.

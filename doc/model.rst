@@ -127,9 +127,13 @@ tool, file or figure is missing. A typical run is started with
 The sweeps below were run with tests/cases/model_ideal.params and
 tests/cases/model_typical.params, whose typical values are estimates from
 the budgets (73.8 dB, 8 V/us, 15 ns, swing 0.75 V, kT/C 0.44 mV and OTA
-0.3 mV a sample). They are not block-testbench figures of a corner. The
-dither has a period of 4 clocks. The near-zero column comes from the
-decimator's near-zero testbench at 48 words an input.
+0.3 mV a sample), each with Cs/Ci = 1/4 and the dither step δ set as below
+(a full step of the state is 0.225 V, so δ = 0.0180, 0.0228 and 0.0270 V
+are 0.08, 0.10 and 0.12 of it). They are not block-testbench figures of a
+corner. The dither has a period of 4 clocks. The near-zero column comes
+from the decimator's near-zero testbench at 48 words an input, stepped
+finely near 0, ±1/4, ±1/3 and ±1/2 FS. They were run with ``python3 -m
+angmod.model_bench --params FILE`` on the tree of commit 26eb979.
 
 The peak SNDR and the worst near-zero word are given in the table below.
 
@@ -137,31 +141,37 @@ The peak SNDR and the worst near-zero word are given in the table below.
 Loop        δ (V)     Peak SNDR (dB)  At amplitude (dBFS)  Near zero (LSB)
 ==========  ========  ==============  ===================  ==============
 ideal       0         78.0            −0.5                 1.84
-ideal       0.0237    72.6            −0.5                 0.88
-ideal       0.026     72.1            −0.5                 0.86
-ideal       0.0288    71.4            −1.0                 0.86
-typical     0         74.7            −0.5                 1.65
-typical     0.0237    72.7            −2.0                 0.93
-typical     0.026     73.0            −1.5                 0.89
-typical     0.0288    72.8            −2.0                 0.87
+ideal       0.0180    72.6            −0.5                 0.88
+ideal       0.0228    71.5            −2.0                 0.87
+ideal       0.0270    71.2            −2.0                 0.87
+typical     0         74.2            −1.0                 1.67
+typical     0.0180    72.8            −1.5                 0.88
+typical     0.0228    72.5            −1.5                 0.98
+typical     0.0270    71.9            −1.5                 0.83
 ==========  ========  ==============  ===================  ==============
 
 A first-order loop gives a ragged SNDR curve, because its quantisation noise
 is patterned. The ideal loop reads 73.1 dB at −2 dBFS and 78.0 dB at
 −0.5 dBFS, and below −40 dBFS the idle tones of an input near zero fall in
-band. A run of the sweep and the near-zero testbench takes about 25 s of one
-core on the ideal loop and 55 to 67 s with the typical parameters.
+band. The worst near-zero word does not fall steadily as δ grows: on the
+typical parameters δ = 0.0228 V reads 0.98 LSB, between 0.88 and 0.83 on
+either side, so the dither's size is chosen on each corner's own
+parameters (design notes, section 10.4). A run of the sweep and the
+near-zero testbench takes 210 to 280 s of one core on the ideal loop and
+456 to 497 s with the typical parameters.
 
 The sweeps above were made before the block benches fed the model. In the CI
-run of commit 105bb17 the model ran with the parameters that its bench
-measured at each corner, the dither included. The figures of that run are
-given in the table below.
+run of commit 26eb979 the model ran with the parameters that its bench
+measured at each corner, the dither included, with Cs/Ci = 1/4. The state
+column is the largest comparator input over the near-zero sweep with the
+corner's comparator offset and with it at +30 mV and -30 mV. The figures of
+that run are given in the table below.
 
 ==========  =========  ==============  ===================  ================  ==========
 Corner      δ (V)      Peak SNDR (dB)  At amplitude (dBFS)  Near zero (LSB)   State (V)
 ==========  =========  ==============  ===================  ================  ==========
-tt          0.0266     72.83           −2.0                 0.856             0.623
-ss_cold     0.0280     73.25           −1.5                 0.938             0.626
-ff_hot      0.0251     72.77           −1.5                 0.894             0.620
+tt          0.0228     72.55           −1.5                 0.856             0.503
+ss_cold     0.0238     72.27           −1.5                 0.825             0.497
+ff_hot      0.0218     73.04           −1.5                 0.856             0.498
 ==========  =========  ==============  ===================  ================  ==========
 

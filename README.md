@@ -29,35 +29,17 @@ drawn blocks.
 
 ## 1 Results
 
-The design has changed since the run that the table below comes from: Ci
-is 8 units (Cs/Ci = 1/4) in a common-centroid array with shielded trunk
-crossings, the comparator has kickback cancellers, the dither plates are
-2.09 um squares, the model reads the state range with the comparator's
-offset at ±30 mV, and the own rows near_zero_words (0.9 LSB), state_range
-(0.57 V), hold_step (1.5 mV), decision_input (0.95) and the dither's step
-window (33 to 113 mV) are tighter. A CI run of the new design (commit
-e467b25) was started and had not finished when this was written, so the
-table is not yet updated from it and nothing below is signed off for the
-new design. Single-bench runs of the new design on the extracted blocks
-read near_zero_words 0.825 to 0.856 LSB, state_range at most 0.503 V,
-hold_step at most 1.18 mV (ss_cold), decision_input at least 0.972
-(ff_hot) and converter_power 19.98 uW at tt (design notes, section 10).
-The first CI run of the new design (commit a4767e4) failed
-integrator_margin at tt and ff_hot on a phase-1 operating point (design
-notes, section 10.7); its model, agreement and modulator rows and the
-dither, comparator and clock-generator configurations were met, and it was
-stopped before its other rows and faults ran.
-
 The table below gives every row of the specification and the project's own
 rows, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every
-figure comes from the CI run of commit b116440 on 2026-12-24 (`bash .ci/run`
-in a fresh clone with an empty HOME, 1907 s of wall time on 8 cores). Its
-last lines were `SIGNOFF PASS` for each of the six configurations:
-`angmod.toml` (41 of 41 spec items, 3 of 3 faults caught), and
-`angmod_integrator.toml`, `angmod_comparator.toml`, `angmod_clockgen.toml`,
-`angmod_dither.toml` and `angmod_modulator.toml` (DRC, LVS, extraction,
-their rows, the LEF of the top, and 3 more faults caught).
+figure comes from the CI run of commit 26eb979 on 2026-12-24 (`bash .ci/run`
+in a fresh clone with a copy of shared beside it and an empty HOME, on 8
+cores). It exited 0 after 5074 s of wall time, and its last lines were
+`SIGNOFF PASS` for each of the six configurations: `angmod.toml` (41 of 41
+spec items, 2 of 2 faults caught), and `angmod_integrator.toml`,
+`angmod_comparator.toml`, `angmod_clockgen.toml`, `angmod_dither.toml` and
+`angmod_modulator.toml` (DRC, LVS, extraction, their rows, the LEF of the
+top, and 4 more faults caught).
 
 The column From names what was simulated. "Extracted" means the extracted
 layouts (capacitance only) of the four drawn leaves, the integrator,
@@ -67,75 +49,95 @@ own buses and straps. "Model" is the real-number loop model with the block
 parameters that its bench measured at the same corner. The sign-off tool's
 status text says "on the schematic" for the modulator configuration's rows
 whose benches hold the kit's flip-flop or buffer as a load, because those
-kit cells have no layout here. The column Schematic gives the same bench on
-the schematics of every drawn block (`signoff sim ... --schematic` outside CI,
-on commits d9da8a8 and f19e428, whose circuits and benches are those of the
-CI run), for the rows on drawn blocks and on the whole top.
+kit cells have no layout here. The column Margin is (limit - worst)/limit in
+percent for a row with an upper limit, (worst - limit)/limit for a lower
+one, the nearer edge for a window, and the distance in dB, degrees or ns
+for rows in those units. Earlier versions of this table carried the
+schematics' figures beside the extracted ones; the schematics of the
+eight-unit array were not run against every row, so that column is not
+given here.
 
-| Row | Figure | Limit | Worst | Where | From | Schematic | Status |
+| Row | Figure | Limit | Worst | Margin | Where | From | Status |
 |---|---|---|---|---|---|---|---|
-| sndr_peak | Peak SNDR in 2 kHz | ≥ 62 dB | 72.86 dB | tt | model | – | met |
-| sndr_peak_stretch | Peak SNDR in 2 kHz (stretch) | ≥ 66 dB | 72.86 dB | tt | model | – | met |
-| model_agreement | Corrected mean, model against transistors, ±0.5 FS | ≤ 0.003 FS | 1.44e-3 FS | ff_hot, -0.5 FS | model, extracted | – | met |
-| mean_typical | Corrected mean error at -0.5, 0, +0.5 FS | ≤ 0.003 FS | 5.19e-4 FS | tt, -0.5 FS | extracted | – | met |
-| mean_corners | Corrected mean error, every corner, no mismatch | ≤ 0.005 FS | 1.48e-3 FS | ff_hot, -0.5 FS | extracted | – | met |
-| power | Modulator power (vdd, references, ibias at vdd) | ≤ 40 uW | 15.6 uW | tt, 0 FS | extracted | – | met |
-| startup | Start-up until both common modes hold within 20 mV | ≤ 100 us | 20.3 us | ss_cold | extracted | – | met |
-| modulator_offset | Input-referred offset sigma, untrimmed (reported) | no limit | 2.68 mV | tt, 10 samples | extracted | – | reported |
-| ota_gain | OTA DC gain, integrating, 0, ±0.6 and ±0.63 V | ≥ 60 dB | 73.4 dB | ss_cold | extracted | 73.5 dB | met |
-| ota_phase_margin | Differential loop phase margin, phase 2 | ≥ 60 deg | 81.5 deg | ff_hot | extracted | 82.8 deg | met |
-| cmfb_phase_margin | Common-mode loop phase margin, phase 2 | ≥ 60 deg | 73.6 deg | ss_cold | extracted | 72.6 deg | met |
-| settle_sampling | Sampling step error at the end of phase 1 | ≤ 0.1 % | 2.8e-3 % | ss_cold | extracted | 7.9e-4 % | met |
-| settle_integration | Largest integration step error at the end of phase 2 | ≤ 0.1 % | 0.011 % | ss_cold | extracted | 5.1e-3 % | met |
-| comparator_resolve | Decision time for 1 mV beyond the offset | ≤ 100 ns | 4.02 ns | ss_cold, 30 samples | extracted | 2.52 ns | met |
-| comparator_offset | Comparator offset sigma | ≤ 10 mV | 5.24 mV | ff_hot, 30 samples | extracted | 4.96 mV | met |
-| comparator_energy | Energy per decision (stretch) | ≤ 300 fJ | 276 fJ | ff_hot, 30 samples | extracted | 170 fJ | met |
-| decimator_bench | sinc2 bench around the model: words that differ | 0 | 0 | once | RTL | – | met |
-| decimator_reset | Reset test: unknown outputs | 0 | 0 | once | RTL | – | met |
-| decimator_route | Violations after detailed routing | 0 | 0 | once | routed | – | met |
-| decimator_setup_slack | Setup slack, slow and fast, 5% derate | ≥ 0 ns | 868.2 ns | once | routed | – | met |
-| decimator_hold_slack | Hold slack, slow and fast, 5% derate | ≥ 0 ns | 0.131 ns | once | routed | – | met |
-| decimator_power | Decimator power at 1.024 MHz (reported) | no limit | 3.85 uW | typical Liberty | routed | – | reported |
-| integrator_margin | Phase margin of the integrator alone, phase 2 | ≥ 60 deg | 81.2 deg | ff_hot | extracted | – | met |
-| comparator_alone_resolve | Extracted comparator alone, 1 mV beyond its offset | ≤ 100 ns | 3.93 ns | ss_cold | extracted | 2.42 ns | met |
-| modulator_drawn | Corrected mean error of the whole top, +0.5 FS, 64 bits | ≤ 0.005 FS | 4.59e-4 FS | ff_hot | top | 6.03e-4 FS | met |
-| near_zero_words | Worst full-window word over DC inputs, 10-bit LSB (own row) | ≤ 1 LSB | 1.000 LSB | ss_cold, +0.5 FS | model, RTL | – | met |
-| state_range | Largest comparator input with the dither (own row) | ≤ 0.63 V | 0.6298 V | ss_cold | model | – | met |
-| hold_phase_margin | Differential loop phase margin, phase 1 (own row) | ≥ 60 deg | 73.3 deg | tt | extracted | 70.2 deg | met |
-| hold_cmfb_phase_margin | Common-mode loop phase margin, phase 1 (own row) | ≥ 60 deg | 87.0 deg | ss_cold | extracted | 80.6 deg | met |
-| ota_gain_low_supply | OTA gain at ff, 1.62 V, 85 C (own row) | ≥ 60 dB | 61.4 dB | ff_hot at 1.62 V | extracted | 61.5 dB | met |
-| settle_low_supply | Integration step error at ff, 1.62 V, 85 C (own row) | ≤ 0.1 % | 7.9e-3 % | ff_hot at 1.62 V | extracted | 0.070 % | met |
-| hold_step | Move of the held state over phase 1 (own row) | ≤ 2 mV | 1.87 mV | ff_hot | extracted | 0.51 mV | met |
-| decision_input | Comparator input at the decision over the settled state (own row) | ≥ 0.9 | 0.919 | ff_hot | extracted | 0.849 (missed) | met |
-| settle_sampling_weak | Sampling error with the positive input at 1.0 V (own row) | ≤ 0.1 % | 1.0e-4 % | ss_cold, +0.222 FS | extracted | 3.3e-3 % | met |
-| startup_mismatch | Start-up in every sample (own row) | ≤ 100 us | 20.3 us | ss_cold, 10 samples | extracted | – | met |
-| decimator_power_budget | Decimator power from its bench's activity (own row) | ≤ 5 uW | 3.85 uW | typical Liberty | routed | – | met |
-| clockgen_alone_nonoverlap | Non-overlap of the extracted clock generator alone (own row) | 3 to 20 ns | 8.88 ns | ff_hot | extracted | 6.43 ns | met |
-| clockgen_alone_delay | Fall delay of p1d and p2d, clock generator alone (own row) | ≥ 2 ns | 7.28 ns | ff_hot | extracted | 4.64 ns | met |
-| dither_alone_step | Smaller state step of the two dither edges (own row) | 44 to 62 mV | 56.0 to 61.1 mV | ff_hot, ss_cold | extracted | 52.2 to 58.2 mV | met |
-| dither_alone_step_max | Larger state step of the two dither edges (own row) | ≤ 62 mV | 61.1 mV | ss_cold | extracted | 58.3 mV | met |
-| dither_alone_delay | Dither edge after p1 rises (own row) | ≥ 10 ns | 31.0 ns | ff_hot | extracted | 24.6 ns | met |
-| modulator_drawn_power | Power of the whole top at +0.5 FS (own row) | ≤ 40 uW | 16.0 uW | tt | top | 13.3 uW | met |
-| converter_power | Whole top plus the routed decimator (own row) | ≤ 20 uW | 19.85 uW | tt, +0.5 FS | top, routed | 17.1 uW | met |
-| clock_nonoverlap | Non-overlap of the two phases (own row) | 3 to 20 ns | 8.88 ns | ff_hot | extracted | 6.43 ns | met |
-| clock_delay | Fall delay of p1d and p2d (own row) | ≥ 2 ns | 7.28 ns | ff_hot | extracted | 4.64 ns | met |
-| bit_capture | Decisions missed by the load flip-flop (own row) | 0 | 0 | every corner and input | extracted | – | met |
-| ota_gain_mismatch | OTA gain in every sample (own row) | ≥ 60 dB | 73.1 dB | ss_cold, 10 samples | extracted | – | met |
-| ota_phase_margin_mismatch | Differential margin, phase 2, every sample (own row) | ≥ 60 deg | 82.0 deg | tt, 10 samples | extracted | – | met |
-| cmfb_phase_margin_mismatch | Common-mode margin, phase 2, every sample (own row) | ≥ 60 deg | 72.8 deg | ss_cold, 10 samples | extracted | – | met |
-| hold_phase_margin_mismatch | Differential margin, phase 1, every sample (own row) | ≥ 60 deg | 73.2 deg | tt, 10 samples | extracted | – | met |
-| hold_cmfb_phase_margin_mismatch | Common-mode margin, phase 1, every sample (own row) | ≥ 60 deg | 86.9 deg | ss_cold, 10 samples | extracted | – | met |
-| settle_sampling_mismatch | Sampling error in every sample (own row) | ≤ 0.1 % | 0.011 % | ss_cold, 10 samples | extracted | – | met |
-| settle_integration_mismatch | Integration error in every sample (own row) | ≤ 0.1 % | 0.037 % | ss_cold, 10 samples | extracted | – | met |
-| clock_nonoverlap_mismatch | Non-overlap in every sample (own row) | 3 to 20 ns | 8.80 ns | ff_hot, 10 samples | extracted | 6.37 ns | met |
-| clock_delay_mismatch | Fall delay in every sample (own row) | ≥ 2 ns | 7.20 ns | ff_hot, 10 samples | extracted | 4.49 ns | met |
+| sndr_peak | Peak SNDR in 2 kHz | ≥ 62 dB | 72.27 dB | 10.3 dB | ss_cold | model | met |
+| sndr_peak_stretch | Peak SNDR in 2 kHz (stretch) | ≥ 66 dB | 72.27 dB | 6.3 dB | ss_cold | model | met |
+| model_agreement | Corrected mean, model against transistors, ±0.5 FS | ≤ 0.003 FS | 1.03e-3 FS | 66 % | ff_hot, -0.5 FS | model, extracted | met |
+| mean_typical | Corrected mean error at -0.5, 0, +0.5 FS | ≤ 0.003 FS | 5.13e-4 FS | 83 % | tt, -0.5 FS | extracted | met |
+| mean_corners | Corrected mean error, every corner, no mismatch | ≤ 0.005 FS | 1.13e-3 FS | 77 % | ff_hot, -0.5 FS | extracted | met |
+| power | Modulator power (vdd, references, ibias at vdd) | ≤ 40 uW | 15.7 uW | 61 % | tt, 0 FS | extracted | met |
+| startup | Start-up until both common modes hold within 20 mV | ≤ 100 us | 23.2 us | 77 % | ss_cold | extracted | met |
+| modulator_offset | Input-referred offset sigma, untrimmed (reported) | no limit | 2.09 mV | – | tt, 10 samples | extracted | reported |
+| ota_gain | OTA DC gain, integrating, 0, ±0.6 and ±0.63 V | ≥ 60 dB | 73.4 dB | 13.4 dB | ss_cold | extracted | met |
+| ota_phase_margin | Differential loop phase margin, phase 2 | ≥ 60 deg | 82.1 deg | 22.1 deg | ff_hot | extracted | met |
+| cmfb_phase_margin | Common-mode loop phase margin, phase 2 | ≥ 60 deg | 73.4 deg | 13.4 deg | ss_cold | extracted | met |
+| settle_sampling | Sampling step error at the end of phase 1 | ≤ 0.1 % | 5.7e-4 % | 99 % | ss_cold | extracted | met |
+| settle_integration | Largest integration step error at the end of phase 2 | ≤ 0.1 % | 5.0e-3 % | 95 % | ss_cold | extracted | met |
+| comparator_resolve | Decision time for 1 mV beyond the offset | ≤ 100 ns | 3.82 ns | 96 % | ss_cold, 30 samples | extracted | met |
+| comparator_offset | Comparator offset sigma | ≤ 10 mV | 5.00 mV | 50 % | ff_hot, 30 samples | extracted | met |
+| comparator_energy | Energy per decision (stretch) | ≤ 300 fJ | 278.8 fJ | 7.1 % | ff_hot, 30 samples | extracted | met |
+| decimator_bench | sinc2 bench around the model: words that differ | 0 | 0 | – | once | RTL | met |
+| decimator_reset | Reset test: unknown outputs | 0 | 0 | – | once | RTL | met |
+| decimator_route | Violations after detailed routing | 0 | 0 | – | once | routed | met |
+| decimator_setup_slack | Setup slack, slow and fast, 5% derate | ≥ 0 ns | 868.2 ns | 868.2 ns | once | routed | met |
+| decimator_hold_slack | Hold slack, slow and fast, 5% derate | ≥ 0 ns | 0.131 ns | 0.131 ns | once | routed | met |
+| decimator_power | Decimator power at 1.024 MHz (reported) | no limit | 3.85 uW | – | typical Liberty | routed | reported |
+| integrator_margin | Phase margin of the integrator alone, phase 2 | ≥ 60 deg | 81.8 deg | 21.8 deg | ff_hot | extracted | met |
+| comparator_alone_resolve | Extracted comparator alone, 1 mV beyond its offset | ≤ 100 ns | 3.76 ns | 96 % | ss_cold | extracted | met |
+| modulator_drawn | Corrected mean error of the whole top, +0.5 FS, 64 bits | ≤ 0.005 FS | 7.08e-4 FS | 86 % | ff_hot | top | met |
+| near_zero_words | Worst full-window word over DC inputs, stepped finely near 0, ±1/4, ±1/3, ±1/2 FS, 10-bit LSB (own row) | ≤ 0.9 LSB | 0.856 LSB | 4.9 % | tt | model, RTL | met |
+| state_range | Largest comparator input with the dither, comparator offset of the corner and ±30 mV (own row) | ≤ 0.57 V | 0.503 V | 12 % | tt, +30 mV | model | met |
+| hold_phase_margin | Differential loop phase margin, phase 1 (own row) | ≥ 60 deg | 74.8 deg | 14.8 deg | tt | extracted | met |
+| hold_cmfb_phase_margin | Common-mode loop phase margin, phase 1 (own row) | ≥ 60 deg | 87.7 deg | 27.7 deg | ss_cold | extracted | met |
+| ota_gain_low_supply | OTA gain at ff, 1.62 V, 85 C (own row) | ≥ 60 dB | 61.4 dB | 1.4 dB | ff_hot at 1.62 V | extracted | met |
+| settle_low_supply | Integration step error at ff, 1.62 V, 85 C (own row) | ≤ 0.1 % | 0.013 % | 87 % | ff_hot at 1.62 V | extracted | met |
+| hold_step | Move of the held state over phase 1 (own row) | ≤ 1.5 mV | 1.06 mV | 30 % | ss_cold | extracted | met |
+| decision_input | Comparator input at the decision over the settled state (own row) | ≥ 0.95 | 0.972 | 2.3 % | ff_hot | extracted | met |
+| settle_sampling_weak | Sampling error with the positive input at 1.0 V (own row) | ≤ 0.1 % | 5.2e-4 % | 99 % | ss_cold, +0.222 FS | extracted | met |
+| startup_mismatch | Start-up in every sample (own row) | ≤ 100 us | 23.2 us | 77 % | ss_cold, 10 samples | extracted | met |
+| decimator_power_budget | Decimator power from its bench's activity (own row) | ≤ 5 uW | 3.85 uW | 23 % | typical Liberty | routed | met |
+| clockgen_alone_nonoverlap | Non-overlap of the extracted clock generator alone (own row) | 3 to 20 ns | 8.88 to 14.16 ns | 29 % | ff_hot, ss_cold | extracted | met |
+| clockgen_alone_delay | Fall delay of p1d and p2d, clock generator alone (own row) | ≥ 2 ns | 7.28 ns | 264 % | ff_hot | extracted | met |
+| dither_alone_step | Smaller state step of the two dither edges (own row) | 33 to 113 mV | 45.8 to 49.4 mV | 39 % | ff_hot, ss_cold | extracted | met |
+| dither_alone_step_max | Larger state step of the two dither edges (own row) | ≤ 113 mV | 49.6 mV | 56 % | ss_cold | extracted | met |
+| dither_alone_delay | Dither edge after p1 rises (own row) | ≥ 10 ns | 31.0 ns | 210 % | ff_hot | extracted | met |
+| dither_alone_edges | Edges of the dither's line over 16 clocks (own row) | 8 | 8 | exact | every corner | extracted | met |
+| modulator_drawn_power | Power of the whole top at +0.5 FS (own row) | ≤ 40 uW | 16.1 uW | 60 % | tt | top | met |
+| converter_power | Whole top plus the routed decimator (own row) | ≤ 20 uW | 19.98 uW | 0.1 % | tt, +0.5 FS | top, routed | met |
+| clock_nonoverlap | Non-overlap of the two phases (own row) | 3 to 20 ns | 8.88 to 14.16 ns | 29 % | ff_hot, ss_cold | extracted | met |
+| clock_delay | Fall delay of p1d and p2d (own row) | ≥ 2 ns | 7.28 ns | 264 % | ff_hot | extracted | met |
+| bit_capture | Decisions missed by the load flip-flop (own row) | 0 | 0 | – | every corner and input | extracted | met |
+| ota_gain_mismatch | OTA gain in every sample (own row) | ≥ 60 dB | 73.2 dB | 13.2 dB | ss_cold, 10 samples | extracted | met |
+| ota_phase_margin_mismatch | Differential margin, phase 2, every sample (own row) | ≥ 60 deg | 82.3 deg | 22.3 deg | tt, 10 samples | extracted | met |
+| cmfb_phase_margin_mismatch | Common-mode margin, phase 2, every sample (own row) | ≥ 60 deg | 73.0 deg | 13.0 deg | ss_cold, 10 samples | extracted | met |
+| hold_phase_margin_mismatch | Differential margin, phase 1, every sample (own row) | ≥ 60 deg | 74.5 deg | 14.5 deg | tt, 10 samples | extracted | met |
+| hold_cmfb_phase_margin_mismatch | Common-mode margin, phase 1, every sample (own row) | ≥ 60 deg | 87.6 deg | 27.6 deg | ss_cold, 10 samples | extracted | met |
+| settle_sampling_mismatch | Sampling error in every sample (own row) | ≤ 0.1 % | 7.2e-3 % | 93 % | ss_cold, 10 samples | extracted | met |
+| settle_integration_mismatch | Integration error in every sample (own row) | ≤ 0.1 % | 0.035 % | 65 % | ss_cold, 10 samples | extracted | met |
+| clock_nonoverlap_mismatch | Non-overlap in every sample (own row) | 3 to 20 ns | 8.80 to 8.96 ns | 55 % | ff_hot, 10 samples | extracted | met |
+| clock_delay_mismatch | Fall delay in every sample (own row) | ≥ 2 ns | 7.20 ns | 260 % | ff_hot, 10 samples | extracted | met |
 
-Three own rows sit at their limits. near_zero_words reads exactly 1 LSB at
-ss_cold (one word 64 counts off at +0.5 FS), state_range is 0.2 mV under
-0.63 V, and converter_power is 0.15 uW under 20 uW. On the schematics,
-decision_input misses (0.849), because the schematics lack the outputs'
-wiring that shares the comparator's kickback (design notes, section 9.8);
-the row is met on the extracted netlists that sign-off judges.
+The rows that this version set out to widen now read, at their worst
+corner: state_range 0.503 V against 0.57 V (0.6298 V against 0.63 V
+before), near_zero_words 0.856 LSB against 0.9 (1.000 against 1),
+hold_step 1.06 mV against 1.5 (1.87 against 2), decision_input 0.972
+against 0.95 (0.919 against 0.9), and the dither's step 45.8 to 49.6 mV in
+a window of 33 to 113 mV, inside its inner 80% (41 to 105 mV). Rows still
+thin, under 10% or a few dB or ns: converter_power (0.1%, the subject of the
+power work that follows), decision_input (2.3%), near_zero_words (4.9%),
+comparator_energy (7.1%, a stretch row), ota_gain_low_supply (1.4 dB) and
+the decimator's hold slack (0.131 ns).
+
+**CI time, missed.** The target for this version was a CI run under 45
+minutes; the run above took 5074 s (85 minutes) on this 8-core machine. On
+it, eight ngspice runs side by side each take 1.5 times as long as one
+alone, and the ten of CI up to 2.8 times (design notes, section 10.8). The
+mean, offset and agreement benches now count 32 bits after 32 settling
+cycles (161 and 97 clock periods before; the mean moves by at most
+1.7e-5 FS), the dither counter's fault runs on the dither's own bench in
+place of the model bench, and the longest benches may run an hour before
+they are called timed out. The run of b116440, with longer benches, took
+1907 s, also on 8 cores, so the machine's own speed varies between runs
+too.
 
 The table below gives each drawn block from the same CI run: its size from
 the sign-off tool, the devices of its extracted netlist, and LVS.
@@ -162,13 +164,15 @@ the clock generator's internal nets; with refp routed over the generator
 | refn | 0.126 | 0.114 | 0.048 | 0.099 | 0.066 | 0.103 | 0.000 | 0.000 |
 
 The converter (the whole drawn modulator and the routed decimator) takes
-19.85 uW at tt and +0.5 FS: 16.00 uW for the modulator with its top wiring
-and 3.85 uW for the decimator. With the model's peak SNDR at tt (72.86 dB)
-its figure of merit, SNDR + 10 log10(2 kHz / P), is 152.9 dB.
+19.98 uW at tt and +0.5 FS: 16.13 uW for the modulator with its top wiring
+and 3.85 uW for the decimator. With the model's peak SNDR at tt (72.55 dB)
+its figure of merit, SNDR + 10 log10(2 kHz / P), is 152.6 dB.
 
 Six planted faults are caught, each a patch applied to a copy: the clock
 generator's short ramp by clock_nonoverlap, the integrator layout's shared
-column by LVS, the dither counter's lost inverter by near_zero_words, the
+column by LVS, the dither counter's lost inverter by dither_alone_edges on
+the dither's own bench (it also moves the model's near-zero words, which no
+longer catch it, so that CI does not run the model bench again), the
 decimator's early valid by decimator_bench, the comparator layout's crossed
 latch by LVS, and the top's p2 bus track drawn at p1's height by LVS.
 
