@@ -1514,8 +1514,8 @@ first input stage (one 5 um pair and its tail). It now carries the stage as
 drawn: the tail's two halves, both halves of each input device, the four
 kickback cancellers with drain and source on p1, and the precharge devices.
 At tt it reads 82.2 deg of phase margin, 73.8 deg in the hold phase and
-75.5 dB of gain (integrator_alone, run at tt on the uncommitted tree after
-e467b25).
+75.5 dB of gain (integrator_alone with ``signoff sim`` at tt, on the tree
+committed as 23fa25a), and 81.8 deg at ff_hot in the CI run of 26eb979.
 
 10.8 CI time of the first run with the new array
 ------------------------------------------------
