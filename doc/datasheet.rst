@@ -203,7 +203,8 @@ block), or the decimator's RTL and routed netlist.
      - ≤ 0.003 FS
      - model, extracted
    * - Offset, untrimmed
-     - tt, sigma of 10 mismatch samples
+     - tt, sigma of the 10 mismatch samples of one run, too few to bound
+       the spread
      - 2.09 mV
      - reported
      - extracted
@@ -441,6 +442,12 @@ ss_cold. A larger source impedance was not simulated.
 Start-up. The common modes settle within 23.2 us of the supply reaching
 90%. The decimator should be released from reset after that, so that its
 first valid word is a full window of settled bits.
+
+Offset. The offset is untrimmed. The integrator has no offset cancellation
+(its top plates return to vcm in phase 1), so the OTA's input offset and the
+switches' charge mismatch enter at the input one to one. The 10-sample sigma
+in section 4 does not bound the spread, so a system that needs a known offset
+must calibrate it.
 
 8. Typical performance curves
 =============================

@@ -413,3 +413,9 @@ table unless the entry says otherwise.
      - rows state_range and near_zero_words at every corner;
        dither_alone_step and dither_alone_step_max; settling, start-up and
        the loop bench at every corner and under mismatch
+   * - D4
+     - The offset row read as the part's spread, but it is the sigma of one
+       run's 10 mismatch samples, too few to bound it.
+     - low
+     - The row's condition says so; the datasheet says to calibrate.
+     - documents only, no run

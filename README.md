@@ -66,7 +66,7 @@ given here.
 | mean_corners | Corrected mean error, every corner, no mismatch | ≤ 0.005 FS | 1.13e-3 FS | 77 % | ff_hot, -0.5 FS | extracted | met |
 | power | Modulator power (vdd, references, ibias at vdd) | ≤ 40 uW | 15.7 uW | 61 % | tt, 0 FS | extracted | met |
 | startup | Start-up until both common modes hold within 20 mV | ≤ 100 us | 23.2 us | 77 % | ss_cold | extracted | met |
-| modulator_offset | Input-referred offset sigma, untrimmed (reported) | no limit | 2.09 mV | – | tt, 10 samples | extracted | reported |
+| modulator_offset | Input-referred offset sigma, untrimmed (reported) | no limit | 2.09 mV | – | tt, sigma of the 10 mismatch samples of one run, too few to bound the spread | extracted | reported |
 | ota_gain | OTA DC gain, integrating, 0, ±0.6 and ±0.63 V | ≥ 60 dB | 73.4 dB | 13.4 dB | ss_cold | extracted | met |
 | ota_phase_margin | Differential loop phase margin, phase 2 | ≥ 60 deg | 82.1 deg | 22.1 deg | ff_hot | extracted | met |
 | cmfb_phase_margin | Common-mode loop phase margin, phase 2 | ≥ 60 deg | 73.4 deg | 13.4 deg | ss_cold | extracted | met |
