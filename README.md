@@ -32,9 +32,11 @@ drawn blocks.
 The table below gives every row of the specification and the project's own
 rows, with the worst figure over the corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Every
-figure comes from the CI run of commit 26eb979 on 2026-12-24 (`bash .ci/run`
+figure comes from the CI run of commit f7c5d6f on 2026-12-25 (`bash .ci/run`
 in a fresh clone with a copy of shared beside it and an empty HOME, on 8
-cores). It exited 0 after 5074 s of wall time, and its last lines were
+cores), whose circuits, benches and configurations are those of 26eb979; the
+CI run of 26eb979 on 2026-12-24 gave every figure of the table the same.
+The run of f7c5d6f exited 0 after 1860 s of wall time, and its last lines were
 `SIGNOFF PASS` for each of the six configurations: `angmod.toml` (41 of 41
 spec items, 2 of 2 faults caught), and `angmod_integrator.toml`,
 `angmod_comparator.toml`, `angmod_clockgen.toml`, `angmod_dither.toml` and
@@ -127,17 +129,19 @@ power work that follows), decision_input (2.3%), near_zero_words (4.9%),
 comparator_energy (7.1%, a stretch row), ota_gain_low_supply (1.4 dB) and
 the decimator's hold slack (0.131 ns).
 
-**CI time, missed.** The target for this version was a CI run under 45
-minutes; the run above took 5074 s (85 minutes) on this 8-core machine. On
-it, eight ngspice runs side by side each take 1.5 times as long as one
-alone, and the ten of CI up to 2.8 times (design notes, section 10.8). The
-mean, offset and agreement benches now count 32 bits after 32 settling
-cycles (161 and 97 clock periods before; the mean moves by at most
-1.7e-5 FS), the dither counter's fault runs on the dither's own bench in
-place of the model bench, and the longest benches may run an hour before
-they are called timed out. The run of b116440, with longer benches, took
-1907 s, also on 8 cores, so the machine's own speed varies between runs
-too.
+**CI time, not held.** The target for this version was a CI run under 45
+minutes. The run above took 1860 s (31 minutes), and the run of 26eb979,
+with the same circuits, benches and configurations, took 5074 s (85
+minutes), both on 8 cores, so the same work meets the target in one run
+and misses it in another. In the runs that the design notes record (section
+10.8), eight ngspice runs side by side each took 1.5 times as long as one
+alone, and the ten of CI up to 2.8 times. The mean, offset and
+agreement benches now count 32 bits after 32 settling cycles (161 and 97
+clock periods before; the mean moves by at most 1.7e-5 FS), the dither
+counter's fault runs on the dither's own bench in place of the model bench,
+and the longest benches may run an hour before they are called timed out.
+The run of b116440, with longer benches, took 1907 s, also on 8 cores, so
+the machine's own speed varies between runs too.
 
 The table below gives each drawn block from the same CI run: its size from
 the sign-off tool, the devices of its extracted netlist, and LVS.
