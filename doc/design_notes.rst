@@ -1570,4 +1570,8 @@ runs, ten offset samples, thirteen start-up runs and the whole top), about
 2,400 clock periods of the whole modulator at some 5.6 CPU seconds each
 alone; the run of b116440, with longer benches, took 1907 s, so this
 machine's speed also varies between runs. Fewer runs would drop rows or
-samples, so the CI time is left as a recorded miss.
+samples, so the CI time is left as a recorded miss. The clean-clone CI run
+of f7c5d6f, whose circuits, benches and configurations are those of
+26eb979, took 1860 s on 8 cores, with every figure of the README's results
+table the same: the 45-minute target is met in one run and missed in
+another, and the specification's aim of 30 minutes in neither.

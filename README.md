@@ -126,22 +126,24 @@ against 0.95 (0.919 against 0.9), and the dither's step 45.8 to 49.6 mV in
 a window of 33 to 113 mV, inside its inner 80% (41 to 105 mV). Rows still
 thin, under 10% or a few dB or ns: converter_power (0.1%, the subject of the
 power work that follows), decision_input (2.3%), near_zero_words (4.9%),
-comparator_energy (7.1%, a stretch row), ota_gain_low_supply (1.4 dB) and
-the decimator's hold slack (0.131 ns).
+comparator_energy (7.1%, a stretch row), sndr_peak_stretch (6.3 dB, 9.5% of
+its limit, a stretch row), ota_gain_low_supply (1.4 dB) and the decimator's
+hold slack (0.131 ns).
 
 **CI time, not held.** The target for this version was a CI run under 45
-minutes. The run above took 1860 s (31 minutes), and the run of 26eb979,
-with the same circuits, benches and configurations, took 5074 s (85
-minutes), both on 8 cores, so the same work meets the target in one run
-and misses it in another. In the runs that the design notes record (section
-10.8), eight ngspice runs side by side each took 1.5 times as long as one
-alone, and the ten of CI up to 2.8 times. The mean, offset and
-agreement benches now count 32 bits after 32 settling cycles (161 and 97
-clock periods before; the mean moves by at most 1.7e-5 FS), the dither
-counter's fault runs on the dither's own bench in place of the model bench,
-and the longest benches may run an hour before they are called timed out.
-The run of b116440, with longer benches, took 1907 s, also on 8 cores, so
-the machine's own speed varies between runs too.
+minutes, and the specification's CI check aims at 30. The run above took
+1860 s (31 minutes) and the run of 26eb979 took 5074 s (85 minutes), both
+on 8 cores, so the same work meets the 45-minute target in one run and
+misses it in another, and neither meets the 30-minute aim. In the runs that
+the design notes record (section 10.8), eight ngspice runs side by side each
+took 1.5 times as long as one alone, and the ten of CI up to 2.8 times. The
+mean, offset and agreement benches now count 32 bits after 32 settling
+cycles (161 and 97 clock periods before; the mean moves by at most
+1.7e-5 FS), the dither counter's fault runs on the dither's own bench in
+place of the model bench, and the longest benches may run an hour before
+they are called timed out. The run of b116440, with longer benches, took
+1907 s, also on 8 cores, so the machine's own speed varies between runs
+too.
 
 The table below gives each drawn block from the same CI run: its size from
 the sign-off tool, the devices of its extracted netlist, and LVS.
